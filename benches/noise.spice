@@ -1,0 +1,18 @@
+* tulvga noise: input-referred density at 10 MHz with the 200 ohm sources
+.include "$ROOT/benches/chain_fixture.spice"
+
+vd d 0 dc 0 ac 1
+
+* comparator off
+vclk clk 0 {vdd}
+ven en 0 0
+
+.control
+op
+noise v(outp,outn) vd dec 20 1e6 1e8
+setplot noise1
+meas noise vn find inoise_spectrum at=10e6
+let vn_nv = vn*1e9
+print vn_nv
+.endc
+.end
