@@ -9,10 +9,9 @@ ven en 0 0
 
 .control
 op
-noise v(outp,outn) vd dec 20 1e6 1e8
+noise v(outp,outn) vd lin 1 10e6 10e6
 setplot noise1
-meas noise vn find inoise_spectrum at=10e6
-let vn_nv = vn*1e9
+let vn_nv = inoise_spectrum*1e9
 print vn_nv
 .endc
 .end

@@ -3,9 +3,10 @@
 .subckt offset_search_ds clk rst_n dec gi0 gi1 gi2 gi3 c0 c1 c2 c3 c4 c5 half busy done g0 g1 g2 g3
 
 * analog to digital
+* Equal thresholds leave every input unknown, which d_cosim ignores.
 abridge_in [clk rst_n dec gi3 gi2 gi1 gi0]
 + [clk_d rst_n_d dec_d gi3_d gi2_d gi1_d gi0_d] offset_search_in
-.model offset_search_in adc_bridge (in_low={vdd/2} in_high={vdd/2}
+.model offset_search_in adc_bridge (in_low={0.45*vdd} in_high={0.55*vdd}
 + rise_delay=10p fall_delay=10p)
 
 * The first node of each list is the MSB of the wrapper's vector, so the

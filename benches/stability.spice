@@ -47,10 +47,11 @@ cop outp 0 200f
 con outn 0 200f
 
 .control
-let pm = vector(4)
+* loop gain of each loop in turn, the other one closed
+let pm = vector(4)*0
 let k = 0
-foreach code 15 0
-  if $code = 0
+while k < 4
+  if k = 2
     alter vg0 dc = 0
     alter vg1 dc = 0
     alter vg2 dc = 0
@@ -60,21 +61,21 @@ foreach code 15 0
   let cmctrl_fixed_v = v(cmc1)
   let cmctrl_vga_v = v(cmc2)
   print cmctrl_fixed_v cmctrl_vga_v
-
-  * loop 1, then loop 2
   alter vinj1 acmag = 1
   alter vinj2 acmag = 0
   ac dec 40 1e3 1e9
   let loop = -v(amp1)/v(cmc1)
   meas ac ugf when vdb(loop)=0 fall=1
-  meas ac phase_ugf find vp(loop) at=ugf
+  let loop_phase = cph(loop)
+  meas ac phase_ugf find loop_phase at=ugf
   let pm[k] = 180 + phase_ugf*180/pi
   alter vinj1 acmag = 0
   alter vinj2 acmag = 1
   ac dec 40 1e3 1e9
   let loop = -v(amp2)/v(cmc2)
   meas ac ugf when vdb(loop)=0 fall=1
-  meas ac phase_ugf find vp(loop) at=ugf
+  let loop_phase = cph(loop)
+  meas ac phase_ugf find loop_phase at=ugf
   let pm[k+1] = 180 + phase_ugf*180/pi
   let k = k + 2
 end
@@ -83,9 +84,9 @@ let vga_pm_code15 = pm[1]
 let fixed_pm_code0 = pm[2]
 let vga_pm_code0 = pm[3]
 print fixed_pm_code15 vga_pm_code15 fixed_pm_code0 vga_pm_code0
-echo "fixed_pm_code15 = $&fixed_pm_code15" > margins.txt
-echo "fixed_pm_code0 = $&fixed_pm_code0" >> margins.txt
-echo "vga_pm_code15 = $&vga_pm_code15" >> margins.txt
-echo "vga_pm_code0 = $&vga_pm_code0" >> margins.txt
+echo fixed_pm_code15 = $&fixed_pm_code15 > margins.txt
+echo fixed_pm_code0 = $&fixed_pm_code0 >> margins.txt
+echo vga_pm_code15 = $&vga_pm_code15 >> margins.txt
+echo vga_pm_code0 = $&vga_pm_code0 >> margins.txt
 .endc
 .end
