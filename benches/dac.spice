@@ -7,17 +7,17 @@ ven en 0 0
 
 .control
 op
-let vdd_v = v(vdd)
-let high = vdd_v[0]
+let supply = v(vdd)
+set high = $&supply
 alter vd5 dc = 0
 dc vd -60m 60m 0.5m
 wrdata null_code0.txt v(outp)-v(outn)
-alter vd0 dc = $&high
-alter vd1 dc = $&high
-alter vd2 dc = $&high
-alter vd3 dc = $&high
-alter vd4 dc = $&high
-alter vd5 dc = $&high
+alter vd0 dc = $high
+alter vd1 dc = $high
+alter vd2 dc = $high
+alter vd3 dc = $high
+alter vd4 dc = $high
+alter vd5 dc = $high
 dc vd -60m 60m 0.5m
 wrdata null_code63.txt v(outp)-v(outn)
 .endc

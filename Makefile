@@ -1,0 +1,36 @@
+# tulvga build, tests and sign-off
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all deps rtl test function signoff pending ci clean
+
+all: rtl
+
+deps:
+	scripts/install_deps.sh
+
+rtl:
+	$(MAKE) -C rtl
+
+test: deps rtl
+	python3 -m unittest discover -s tests -v
+
+# the main job: power-up, trim and a tone through the chain at tt
+function: deps rtl
+	signoff sim signoff/tulvga.toml function --corner tt
+
+signoff: rtl
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+ci:
+	.ci/run
+
+clean:
+	$(MAKE) -C rtl clean
+	rm -rf build

@@ -1,0 +1,35 @@
+* tulvga trim fixture: ramped supply, source, clock, search logic, DUT and ADC load
+.include "$ROOT/ip/fixed_gain_stage.spice"
+.include "$ROOT/ip/vga_stage.spice"
+.include "$ROOT/ip/cmfb_amp.spice"
+.include "$ROOT/ip/offset_dac.spice"
+.include "$ROOT/ip/strongarm_comparator.spice"
+.include "$ROOT/ip/tulvga.spice"
+.include "$ROOT/benches/offset_search_cosim.spice"
+
+* supply, bias and vcm ramp up together over {ramp}
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vcm vcm 0 pwl(0 0 {ramp} 0.7)
+ibf vdd ib_fixed pwl(0 0 {ramp} 10u)
+ibv vdd ib_vga pwl(0 0 {ramp} 10u)
+ibd vdd ib_dac pwl(0 0 {ramp} 10u)
+
+* differential source on node d, 200 ohm a side
+vcmi cmi 0 pwl(0 0 {ramp} 0.7)
+esp sp cmi d 0 0.5
+esn sn cmi d 0 -0.5
+rsp sp inp 200
+rsn sn inn 200
+
+* 20 MHz clock
+vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+
+xlogic clk rst_n dec gi0 gi1 gi2 gi3 d0 d1 d2 d3 d4 d5 half busy done g0 g1 g2 g3
++ offset_search_ds
+
+xdut inp inn outp outn vcm ib_fixed ib_vga ib_dac g0 g1 g2 g3 clk busy dec
++ d0 d1 d2 d3 d4 d5 half vdd 0 tulvga
+
+* ADC input, 200 fF a side
+cop outp 0 200f
+con outn 0 200f

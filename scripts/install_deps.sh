@@ -1,0 +1,30 @@
+#!/bin/bash
+# Install the Debian packages that the build and tests use, then check the tools
+set -euo pipefail
+
+packages="make g++ python3"
+missing=""
+for package in $packages; do
+    dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+    if [ "$(id -u)" -eq 0 ]; then
+        apt-get update -qq
+        apt-get install -y -qq --no-install-recommends $missing
+    else
+        sudo apt-get update -qq
+        sudo apt-get install -y -qq --no-install-recommends $missing
+    fi
+fi
+
+# ngspice 45 (with vlnggen), Verilator and signoff come with the machine
+for tool in ngspice verilator signoff; do
+    if ! command -v "$tool" >/dev/null; then
+        echo "install_deps: $tool is not on PATH" >&2
+        exit 1
+    fi
+done
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    echo "install_deps: PDK_ROOT does not hold ihp-sg13g2" >&2
+    exit 1
+fi
