@@ -5,8 +5,8 @@
 xmbias ib ib vss vss sg13_lv_nmos w=16u l=4u ng=4
 xrf ib bias vss rppd w=0.5u l=100u ; gate filter with the tail gates
 
-* reference divider on vcm, 52 mV across the replica gates
-xrtop vcm tap vss rppd w=0.5u l=20u
+* reference divider on vcm, 51 mV across the replica gates
+xrtop vcm tap vss rppd w=0.5u l=19.5u
 xrbot tap vss vss rppd w=0.5u l=250u
 
 * gain code drivers
@@ -60,24 +60,25 @@ xs3 a31 g3_p b31 vss sg13_lv_nmos w=1u l=0.13u
 xr32 b31 sb vss rppd w=4u l=368u
 
 * replica mirror
-* Large, because its mismatch is multiplied by 15 uA / 2 delta.
+* Large, because its mismatch scales with the 16 uA branch current, which is
+* 5 times the output current at code 15 and 30 times at code 0.
 xmpa da da vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmpb db da vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 
 * drain equaliser
-* The OTA holds db at da by driving the cell gates, since 1 mV between the
-* replica drains moves the output current by 0.12 %. PMOS inputs, because da
-* follows vdd while the cell gates sit near 0.3 to 0.6 V.
+* The OTA holds db at da by driving the cell gates, because 1 mV between the
+* replica drains moves the output current by about 0.2 %. It has PMOS inputs
+* since da follows vdd while the cell gates sit between 0.3 and 0.6 V.
 xmot ota_tail da vdd vdd sg13_lv_pmos w=20u l=4u ng=2 ; half of the replica diode
 xmoa ota_mirror db ota_tail ota_tail sg13_lv_pmos w=16u l=1u ng=4
 xmob line da ota_tail ota_tail sg13_lv_pmos w=16u l=1u ng=4
-xmoc ota_mirror ota_mirror vss vss sg13_lv_nmos w=4u l=4u ng=1
-xmod line ota_mirror vss vss sg13_lv_nmos w=4u l=4u ng=1
-xrz db da vss rppd w=0.5u l=192u ; 100k, keeps the db pole above the loop crossover
+xmoc ota_mirror ota_mirror vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmod line ota_mirror vss vss sg13_lv_nmos w=2u l=8u ng=1
+xrz db da vss rppd w=0.5u l=577u ; 300k, keeps the db pole above the loop crossover
 
-* reference cell, carries the replica output current
+* reference cell
 xmref dref line vss vss sg13_lv_nmos w=1.5u l=8u ng=1
-xsref db vdd dref vss sg13_lv_nmos w=0.15u l=0.13u
+xsref db vdd dref vss sg13_lv_nmos w=0.15u l=0.13u ; as the bit 0 switch
 
 * data drivers
 xd0i_n d0_n d0 vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -1,0 +1,94 @@
+# tulvga
+
+tulvga is a fully differential, open-loop baseband variable-gain amplifier for
+the IHP SG13G2 receiver chip. It sits between the passive mixer and the
+baseband ADC, runs from the 1.2 V core supply, and trims its own output offset
+at power-up. Two transconductance-transimpedance (TC-TI) stages set the gain:
+a fixed stage of about 18 dB and a VGA stage whose binary-weighted
+degeneration array, set by g[3:0], gives about 3 to 18 dB. Each stage holds its
+output common mode at vcm with its own five-transistor CMFB amplifier. A 6-bit
+current-steering DAC, whose unit current tracks the VGA transconductance, a
+StrongARM comparator and a SystemVerilog successive-approximation search trim
+the offset after reset.
+
+Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors and
+cap_cmim capacitors. The search logic is simulated with the transistors through
+ngspice's d_cosim and Verilator.
+
+```
+ ib_fixed              ib_vga            ib_dac       vcm (0.7 V)
+ inp/inn ─► fixed_gain_stage ── mid ──► vga_stage ────────────► outp/outn ─► ADC
+  200 Ω     │cmsense  ▲cmctrl  g[3:0] ──┤cmsense ▲cmctrl   ▲          │
+            ▼         │                 ▼        │         │          ▼
+           cmfb_amp ──┘                cmfb_amp ─┘    offset_dac   strongarm_comparator ◄─ clk
+                                       g[3:0], vcm ──►   ▲ code[5:0], half  │ dec   ▲ en (busy)
+                                                         └── offset_search ◄┘ ◄── clk, rst_n
+```
+
+## Results
+
+Figures from `signoff run signoff/tulvga.toml` on 2026-12-25, every one a
+schematic simulation of the transistors with the search logic co-simulated
+where it acts. Nothing is drawn or extracted yet, and no figure comes from a
+model. The specification's limits are in the last column.
+
+| Figure | tt | Worst corner | Limit |
+|---|---|---|---|
+| Gain at code 15 | 35.83 dB | 31.75 dB (ss_hot), 37.72 dB (ff_cold) | 34.5 to 37.5 dB |
+| Stage 1 and VGA gain at code 15 | 17.91 dB, 17.91 dB | | |
+| -3 dB bandwidth at code 15 | 55.0 MHz | 53.9 MHz (ff_hot) | at least 50 MHz |
+| THD, 400 mVppd, 5 MHz, 1.08 V | -43.1 dBc | -42.2 dBc (ff_hot) | at most -40 dBc |
+| Input noise at 10 MHz, 85 C | 17.37 nV/rtHz | 18.83 nV/rtHz (ss) | at most 18 nV/rtHz |
+| Supply power at code 15 | 3.25 mW | 3.86 mW (ff_hot) | at most 4.5 mW |
+| DAC range, input-referred | 13.58 mV | 11.91 mV (ff_cold) | at least 10 mV |
+| Search time after reset release | 1800 ns | 1800 ns | at most 2000 ns |
+| Residual offset after trim | 114 uV | 498 uV (ss_hot, 20 samples) | at most 1000 uV |
+| Output offset at codes 0 and 7 after one trim | 1.76 mV, 3.86 mV | 40.58 mV, 39.76 mV (ss_hot samples) | at most 40 mV (project row) |
+| Residual of a 5 mV offset, power-up and after a gain change | 208 uV, 90 uV | 583 uV, 177 uV (ss_hot) | at most 1000 uV (project rows) |
+| CMFB phase margin, stage 1 and VGA | 72.1 deg, 57.3 deg | 63.7 deg, 42.8 deg (ff_cold) | at least 45 deg |
+| Power-up, trim and 5 MHz tone (works) | 1 | 0 at ss_cold, ss_hot, ff_cold | 1 |
+
+Rows that are not met yet, and every part of the specification not built yet,
+are listed in `signoff/pending`, which CI prints.
+
+## Blocks
+
+| File | Block |
+|---|---|
+| ip/fixed_gain_stage.spice | stage 1, K = 1, 300 uA a branch |
+| ip/vga_stage.spice | VGA stage, K = 2, 235 uA a branch, gain code g[3:0] |
+| ip/cmfb_amp.spice | common-mode feedback amplifier, one a stage |
+| ip/offset_dac.spice | 6-bit offset DAC with half cell and VGA replica reference |
+| ip/strongarm_comparator.spice | StrongARM latch with SR output latch |
+| ip/tulvga.spice | top level, instances only |
+| rtl/offset_search.sv | offset search logic |
+| rtl/offset_search_cosim.sv | the logic packed into one input and one output vector for d_cosim |
+
+Top-level pins: inp inn outp outn vcm ib_fixed ib_vga ib_dac g0 g1 g2 g3 clk
+en dec d0 d1 d2 d3 d4 d5 half vdd vss. The bench supplies three 10 uA bias
+currents from vdd, vcm at 0.7 V and the 20 MHz clock. During the search the
+logic drives the gain pins to code 15, and it passes the user's code on once
+done is high. Supply, bias and vcm must be valid when rst_n is released,
+because the logic waits 28 clock periods for the DAC reference before its
+first trial.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine
+(`signoff help`). It runs the benches in benches/ at the five corners of the
+specification, the trim rows over 20 fixed-seed mismatch samples, and holds
+each figure to its limit. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list.
+
+## Getting started
+
+On a fresh machine of the project's kind (ngspice 45, Verilator, signoff and
+the IHP SG13G2 kit under $PDK_ROOT), these two commands install the Debian
+packages that are missing, build the logic and run:
+
+    make function     # the main job: power-up, trim and a 5 MHz tone at tt, with its figures
+    make test         # the unit tests of the bench measurements
+
+`.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
+and prints signoff/pending. A whole CI run takes about 20 minutes on 8 cores.
