@@ -52,6 +52,37 @@ resistors this left the pair with 60 mV. We cut the mirror resistors to 0.06 V
 and widened the mirror to lower Vsg. The VGA had the same fault with less
 margin, which the removed resistors cured.
 
+Noise above 18 nV/rtHz at 85 C
+------------------------------
+Once the stage-1 mirror resistors were cut for headroom, the input noise at
+ss and 85 C was 18.8 nV/rtHz. The per-device .noise listing showed the stage-1
+mirrors, tails and fixed sinks each near a third of the total, and confirmed
+that the rppd resistors make thermal noise. Stage 1 now runs at 350 uA a
+branch with R_S lowered to keep gm R_S at 3, which raises its
+transconductance by a fifth against every output-side source. Its bias diode,
+tails and fixed sinks carry source resistors of about 60 mV. The figure is
+now 17.0 nV/rtHz at ss_hot.
+
+Gain spread over the corners
+----------------------------
+The chain gain spans 31.6 dB at ss_hot to 37.5 dB at ff_cold, against 35.6 dB
+at tt and a limit of 34.5 to 37.5 dB. Each stage loses 1.5 to 2.5 dB at ss_hot.
+Node impedance runs show the output resistance moving only 4% while the rppd
+degeneration moves 11%, because the mirror r_o beside R_L does not follow
+rppd, and the pairs run close to their saturation edge at 1.08 V, so gm and
+body effect widen the denominator. One attempt lengthened both mirrors to
+L = 0.6 um. It narrowed the spread only from 6.0 dB to 5.1 dB and took the
+bandwidth to 33 MHz, so it was dropped. The gain at tt was trimmed down by
+0.3 dB so that ff_cold stays inside the limit, and the ss corners remain on
+the pending list.
+
+VGA loop phase margin at ff_cold
+--------------------------------
+The VGA common-mode loop had 43 degrees at ff_cold and code 0, where the
+controlled sinks carry the DAC's lost share and their gm is highest. A 1.1k
+rppd in series with the compensation capacitor adds a zero below the
+crossover, and both loops now keep more than 76 degrees at every corner.
+
 VGA gm R_S below 3
 ------------------
 After the pair was shortened for bandwidth, gm R_S at code 15 was 2.2. The

@@ -48,10 +48,10 @@ xm2n dn dn vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4
 xm3n outn dn vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8
 
 * loads and common-mode sense
-xrlp outp vss vss rppd w=1u l=41u                        ; R_L 10.8k, 6.3k with R_sense and the mirror r_o
-xrln outn vss vss rppd w=1u l=41u
-xrsp outp cmsense vss rppd w=0.5u l=205u                 ; 10 R_L
-xrsn outn cmsense vss rppd w=0.5u l=205u
+xrlp outp vss vss rppd w=1u l=39.5u                      ; R_L 10.4k, 6.2k with R_sense and the mirror r_o
+xrln outn vss vss rppd w=1u l=39.5u
+xrsp outp cmsense vss rppd w=0.5u l=198u                 ; 10 R_L
+xrsn outn cmsense vss rppd w=0.5u l=198u
 
 * fixed sinks, cascoded
 xmfp fp vbn vss vss sg13_lv_nmos w=80u l=1u ng=20        ; 200 uA
