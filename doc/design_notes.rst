@@ -2,8 +2,12 @@ Design notes
 ============
 
 Failures met while the first cut was designed, each with its cause and the
-fix that was made. Figures are schematic simulations at tt unless a corner is
-named.
+fix that was made. The figures come from schematic simulations made while
+designing, at tt unless a corner is named: the two stages with ideal DAC
+sinks, node impedance runs, operating-point dumps, per-device .noise listings
+and the block decks of the DAC and comparator. Those decks are not kept in the
+repository. The figures that stand for the design now are those of the
+sign-off run in the README.
 
 Stage 1 gain of 13 dB
 ---------------------
@@ -101,3 +105,34 @@ Search logic stuck in reset
 The d_cosim input bridge had equal low and high thresholds, and every input
 read unknown, which the Verilator shim ignores. The thresholds are now 45% and
 55% of vdd.
+
+Comparator offset above 3 mV
+----------------------------
+The first comparator, with a switch tail and 2 um latch devices, showed an
+offset sigma of 3.6 mV over 20 seeds at tt. Shifting each gate by 10 mV in
+turn showed the latch NMOS moving the threshold by 0.46 mV per mV, as much as
+the input pair. A weak tail (0.3/1.5 um) keeps the pair near weak inversion
+during the integration, which cuts that share to 0.16, and wider latch and
+precharge devices shrink the rest. Sigma is now 2.3 mV, and 1 mV of either
+sign resolves within 6.5 ns at tt, ss_cold and ff_hot, and within 8.3 ns at
+ss_hot with 0.6 V inputs. While the latch holds a decision its input pair is fully on and the
+gate load reaches about 88 fF a side. This is only seen during the search,
+because en is low afterwards and the idle load is 14 fF.
+
+DAC unit current spread at code 0
+---------------------------------
+A plain 1/16 copy of the VGA tails in the DAC replica gave 70% sigma on the
+unit current at code 0, where the replica's differential current is only
+0.45 uA. The replica tails are long (L = 4 um), and an rppd shunt across the
+replica sources stands in for the VGA tails' output conductance, which
+carries about half of the VGA's transconductance at code 0. An amplifier holds
+the replica's output drain at its diode drain, because 1 mV between them moves
+the unit current by 0.2%.
+
+DAC output capacitance at ff
+----------------------------
+At 1.32 V the DAC's steering switches run in triode, so the drains of the two
+largest cells appear at the output, and the capacitance with every cell on one
+side reaches 65 fF against a 50 fF target (22 to 28 fF at tt and ss). It
+stays under 50 fF up to about code 47. Cascodes from a stacked diode also went
+into triode at ff and were removed.

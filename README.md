@@ -34,19 +34,20 @@ model. The specification's limits are in the last column.
 
 | Figure | tt | Worst corner | Limit |
 |---|---|---|---|
-| Gain at code 15 | 35.83 dB | 31.75 dB (ss_hot), 37.72 dB (ff_cold) | 34.5 to 37.5 dB |
-| Stage 1 and VGA gain at code 15 | 17.91 dB, 17.91 dB | | |
-| -3 dB bandwidth at code 15 | 55.0 MHz | 53.9 MHz (ff_hot) | at least 50 MHz |
-| THD, 400 mVppd, 5 MHz, 1.08 V | -43.1 dBc | -42.2 dBc (ff_hot) | at most -40 dBc |
-| Input noise at 10 MHz, 85 C | 17.37 nV/rtHz | 18.83 nV/rtHz (ss) | at most 18 nV/rtHz |
-| Supply power at code 15 | 3.25 mW | 3.86 mW (ff_hot) | at most 4.5 mW |
-| DAC range, input-referred | 13.58 mV | 11.91 mV (ff_cold) | at least 10 mV |
+| Gain at code 15 | 35.55 dB | 31.52 dB (ss_hot), 37.45 dB (ff_cold) | 34.5 to 37.5 dB |
+| Stage 1 and VGA gain at code 15 | 17.78 dB, 17.77 dB | 16.23 dB, 15.29 dB (ss_hot) | |
+| -3 dB bandwidth at code 15 | 56.5 MHz | 55.2 MHz (ff_hot) | at least 50 MHz |
+| THD, 400 mVppd, 5 MHz, 1.08 V | -44.2 dBc | -43.0 dBc (ff_hot) | at most -40 dBc |
+| Input noise at 10 MHz, 85 C | 15.7 nV/rtHz | 17.0 nV/rtHz (ss) | at most 18 nV/rtHz |
+| Supply power at code 15 | 3.49 mW | 4.10 mW (ff_hot) | at most 4.5 mW |
+| DAC range, input-referred | 13.8 mV | 12.1 mV (ff_cold) | at least 10 mV |
 | Search time after reset release | 1800 ns | 1800 ns | at most 2000 ns |
-| Residual offset after trim | 114 uV | 498 uV (ss_hot, 20 samples) | at most 1000 uV |
-| Output offset at codes 0 and 7 after one trim | 1.76 mV, 3.86 mV | 40.58 mV, 39.76 mV (ss_hot samples) | at most 40 mV (project row) |
-| Residual of a 5 mV offset, power-up and after a gain change | 208 uV, 90 uV | 583 uV, 177 uV (ss_hot) | at most 1000 uV (project rows) |
-| CMFB phase margin, stage 1 and VGA | 72.1 deg, 57.3 deg | 63.7 deg, 42.8 deg (ff_cold) | at least 45 deg |
-| Power-up, trim and 5 MHz tone (works) | 1 | 0 at ss_cold, ss_hot, ff_cold | 1 |
+| Offset before trim, input-referred | 0.12 mV | 2.6 mV rms, 6.3 mV largest (40 samples, ss) | reported |
+| Residual offset after trim | 117 uV | 316 uV (ss_hot, 20 samples) | at most 1000 uV |
+| Output offset at codes 0 and 7 after one trim | 1.29 mV, 4.24 mV | 56.3 mV, 26.1 mV (ss_hot samples) | at most 40 mV (project rows) |
+| Residual of a 5 mV offset, power-up and after a gain change | 181 uV, 180 uV | 181 uV, 180 uV (tt) | at most 1000 uV (project rows) |
+| CMFB phase margin, stage 1 and VGA | 94.7 deg, 86.7 deg | 89.5 deg, 76.7 deg (ff_cold) | at least 45 deg |
+| Power-up, trim and 5 MHz tone (works) | 1 | 0 at ss_cold and ss_hot | 1 |
 
 Rows that are not met yet, and every part of the specification not built yet,
 are listed in `signoff/pending`, which CI prints.
@@ -55,7 +56,7 @@ are listed in `signoff/pending`, which CI prints.
 
 | File | Block |
 |---|---|
-| ip/fixed_gain_stage.spice | stage 1, K = 1, 300 uA a branch |
+| ip/fixed_gain_stage.spice | stage 1, K = 1, 350 uA a branch |
 | ip/vga_stage.spice | VGA stage, K = 2, 235 uA a branch, gain code g[3:0] |
 | ip/cmfb_amp.spice | common-mode feedback amplifier, one a stage |
 | ip/offset_dac.spice | 6-bit offset DAC with half cell and VGA replica reference |
