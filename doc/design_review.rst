@@ -20,8 +20,8 @@ it, or says plainly that none is built yet.
      - At the planned currents gm R_S was near 1, so 1/gm was half of each
        stage's denominator and the gain moved over 3 dB with temperature.
      - serious
-     - Both stages biased for gm R_S of 3 or more at tt: stage 1 at 300 uA a
-       branch (gm 5.8 mS, R_S 530 ohm), the VGA at 235 uA (gm 4.1 mS, R_S
+     - Both stages biased for gm R_S of 3 or more at tt: stage 1 at 350 uA a
+       branch (gm 6.8 mS, R_S 445 ohm), the VGA at 235 uA (gm 4.1 mS, R_S
        756 ohm at code 15).
      - gain_max row at every corner, with each stage's gain printed by the ac
        bench. The crossings run is not built yet.
