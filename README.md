@@ -92,4 +92,4 @@ packages that are missing, build the logic and run:
     make test         # the unit tests of the bench measurements
 
 `.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
-and prints signoff/pending. A whole CI run takes about 20 minutes on 8 cores.
+and prints signoff/pending. A whole CI run took 885 s (about 15 minutes) on 8 cores in a fresh clone with an empty HOME.
