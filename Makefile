@@ -20,6 +20,7 @@ function: deps rtl
 	signoff sim signoff/tulvga.toml function --corner tt
 
 signoff: rtl
+	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

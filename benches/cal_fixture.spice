@@ -1,10 +1,5 @@
 * tulvga trim fixture: ramped supply, source, clock, search logic, DUT and ADC load
-.include "$ROOT/ip/fixed_gain_stage.spice"
-.include "$ROOT/ip/vga_stage.spice"
-.include "$ROOT/ip/cmfb_amp.spice"
-.include "$ROOT/ip/offset_dac.spice"
-.include "$ROOT/ip/strongarm_comparator.spice"
-.include "$ROOT/ip/tulvga.spice"
+.include "$ROOT/benches/cells.spice"
 .include "$ROOT/benches/offset_search_cosim.spice"
 
 * supply, bias and vcm ramp up together over {ramp}

@@ -1,37 +1,5 @@
-* tulvga chain fixture: supplies, source, code pins, DUT and ADC load
-.include "$ROOT/ip/fixed_gain_stage.spice"
-.include "$ROOT/ip/vga_stage.spice"
-.include "$ROOT/ip/cmfb_amp.spice"
-.include "$ROOT/ip/offset_dac.spice"
-.include "$ROOT/ip/strongarm_comparator.spice"
-.include "$ROOT/ip/tulvga.spice"
-
-* supply and bias
-vdd vdd 0 {vdd}
-vcm vcm 0 0.7
-ibf vdd ib_fixed 10u
-ibv vdd ib_vga 10u
-ibd vdd ib_dac 10u
-
-* differential source on node d, 200 ohm a side
-vcmi cmi 0 0.7
-esp sp cmi d 0 0.5
-esn sn cmi d 0 -0.5
-rsp sp inp 200
-rsn sn inn 200
-
-* gain code 15, DAC at mid-scale
-vg0 g0 0 {vdd}
-vg1 g1 0 {vdd}
-vg2 g2 0 {vdd}
-vg3 g3 0 {vdd}
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 {vdd}
-vhalf half 0 0
+* tulvga chain fixture: the drive, the DUT and the ADC load
+.include "$ROOT/benches/chain_drive.spice"
 
 xdut inp inn outp outn vcm ib_fixed ib_vga ib_dac g0 g1 g2 g3 clk en dec
 + d0 d1 d2 d3 d4 d5 half vdd 0 tulvga

@@ -1,34 +1,8 @@
 * tulvga stability: loop gain of both common-mode loops at gain codes 0 and 15
-.include "$ROOT/ip/fixed_gain_stage.spice"
-.include "$ROOT/ip/vga_stage.spice"
-.include "$ROOT/ip/cmfb_amp.spice"
-.include "$ROOT/ip/offset_dac.spice"
-.include "$ROOT/ip/strongarm_comparator.spice"
+.include "$ROOT/benches/chain_drive.spice"
 
-* supply and bias
-vdd vdd 0 {vdd}
-vcm vcm 0 0.7
-ibf vdd ib_fixed 10u
-ibv vdd ib_vga 10u
-ibd vdd ib_dac 10u
-
-* inputs at their common mode through 200 ohm
-vcmi cmi 0 0.7
-rsp cmi inp 200
-rsn cmi inn 200
-
-* gain code, DAC at mid-scale, comparator off
-vg0 g0 0 {vdd}
-vg1 g1 0 {vdd}
-vg2 g2 0 {vdd}
-vg3 g3 0 {vdd}
-vd0 d0 0 0
-vd1 d1 0 0
-vd2 d2 0 0
-vd3 d3 0 0
-vd4 d4 0 0
-vd5 d5 0 {vdd}
-vhalf half 0 0
+* inputs at their common mode, comparator off
+vd d 0 0
 vclk clk 0 {vdd}
 ven en 0 0
 

@@ -8,13 +8,10 @@ for package in $packages; do
     dpkg -s "$package" >/dev/null 2>&1 || missing="$missing $package"
 done
 if [ -n "$missing" ]; then
-    if [ "$(id -u)" -eq 0 ]; then
-        apt-get update -qq
-        apt-get install -y -qq --no-install-recommends $missing
-    else
-        sudo apt-get update -qq
-        sudo apt-get install -y -qq --no-install-recommends $missing
-    fi
+    sudo=""
+    [ "$(id -u)" -eq 0 ] || sudo="sudo"
+    $sudo apt-get update -qq
+    $sudo apt-get install -y -qq --no-install-recommends $missing
 fi
 
 # ngspice 45 (with vlnggen), Verilator and signoff come with the machine

@@ -3,6 +3,9 @@ import os
 import sys
 import tempfile
 import unittest
+from contextlib import redirect_stdout
+from io import StringIO
+from unittest import mock
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import figures  # noqa: E402
@@ -88,11 +91,8 @@ class Files(unittest.TestCase):
             with open(os.path.join(folder, "margins.txt"), "w") as handle:
                 handle.write("fixed_pm_code15 = 71.5\nfixed_pm_code0 = 64.0\n"
                              "vga_pm_code15 = 55.0\nvga_pm_code0 = 58.25\n")
-            os.environ["SIGNOFF_DIR"] = folder
-            from io import StringIO
-            from contextlib import redirect_stdout
             out = StringIO()
-            with redirect_stdout(out):
+            with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), redirect_stdout(out):
                 figures.main(["figures.py", "stability"])
             self.assertEqual(out.getvalue().split("\n")[:2], ["fixed_pm_deg = 64.00", "vga_pm_deg = 55.00"])
 
