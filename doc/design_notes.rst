@@ -30,7 +30,7 @@ resized so the controlled sink keeps 20% or more of the branch at tt.
 Mirror pole at 157 MHz in stage 1
 ---------------------------------
 A PMOS mirror of W = 160 um, L = 0.5 um put 1 pF on the diode node. The
-mirror is now W = 140 um at L = 0.3 um.
+mirror is now W = 168 um at L = 0.3 um.
 
 Gain below budget from body effect
 ----------------------------------
@@ -52,7 +52,7 @@ Input pairs in triode at 1.08 V
 -------------------------------
 At ss_hot the stage-1 gain fell to 8 dB. The pair drain sits at VDD minus the
 mirror's Vsg and source drop, and at 1.08 V with 0.12 V across the mirror
-resistors this left the pair with 60 mV. We cut the mirror resistors to 0.06 V
+resistors this left the pair with 60 mV. We cut the mirror resistors to 43 mV
 and widened the mirror to lower Vsg. The VGA had the same fault with less
 margin, which the removed resistors cured.
 
