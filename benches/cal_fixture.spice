@@ -1,13 +1,12 @@
 * tulvga trim fixture: ramped supply, source, clock, search logic, DUT and ADC load
 .include "$ROOT/benches/cells.spice"
 .include "$ROOT/benches/offset_search_cosim.spice"
+.include "$ROOT/benches/bias_source.spice"
 
-* supply, bias and vcm ramp up together over {ramp}
+* supply and vcm ramp up together over {ramp}, and the bias mirror follows
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 vcm vcm 0 pwl(0 0 {ramp} 0.7)
-ibf vdd ib_fixed pwl(0 0 {ramp} 10u)
-ibv vdd ib_vga pwl(0 0 {ramp} 10u)
-ibd vdd ib_dac pwl(0 0 {ramp} 10u)
+xbias ib_fixed ib_vga ib_dac vdd 0 bias_source
 
 * differential source on node d, 200 ohm a side
 vcmi cmi 0 pwl(0 0 {ramp} 0.7)

@@ -1,12 +1,11 @@
 * tulvga chain drive: supplies, bias, source on node d and code pins
 .include "$ROOT/benches/cells.spice"
+.include "$ROOT/benches/bias_source.spice"
 
 * supply and bias
 vdd vdd 0 {vdd}
 vcm vcm 0 0.7
-ibf vdd ib_fixed 10u
-ibv vdd ib_vga 10u
-ibd vdd ib_dac 10u
+xbias ib_fixed ib_vga ib_dac vdd 0 bias_source
 
 * differential source on node d, 200 ohm a side
 vcmi cmi 0 0.7
