@@ -10,9 +10,18 @@ ven en 0 0
 .control
 op
 let out_cm_mv = 1000*(v(outp)+v(outn))/2
+let mid_cm_mv = 1000*(v(xdut.midp)+v(xdut.midn))/2
 let cmctrl_fixed_v = v(xdut.cmc1)
 let cmctrl_vga_v = v(xdut.cmc2)
-print out_cm_mv cmctrl_fixed_v cmctrl_vga_v
+print out_cm_mv mid_cm_mv cmctrl_fixed_v cmctrl_vga_v
+
+* room the bias pins leave the chip's PMOS sources
+let room = vector(3)
+let room[0] = v(vdd) - v(ib_fixed)
+let room[1] = v(vdd) - v(ib_vga)
+let room[2] = v(vdd) - v(ib_dac)
+let bias_room_v = minimum(room)
+print bias_room_v
 ac dec 50 1e5 2e9
 let chain = mag(v(outp)-v(outn))
 let first = mag(v(xdut.midp)-v(xdut.midn))
@@ -26,6 +35,8 @@ let gain_db = db(gain_lin)
 let stage1_db = db(stage1_lin)
 let stage2_db = db(stage2_lin)
 let bw_mhz = bw/1e6
-print gain_db bw_mhz stage1_db stage2_db
+meas ac chain_max max chain
+let peaking_db = db(chain_max/gain_lin)
+print gain_db bw_mhz stage1_db stage2_db peaking_db
 .endc
 .end

@@ -7,13 +7,13 @@ vclk clk 0 {vdd}
 ven en 0 0
 
 * The chain as in the top level, with each control line opened by a source.
-* The sinks' gates load the line with far less than the compensation
+* The translator's gate loads the line with far less than the compensation
 * capacitor, so voltage injection gives the loop gain directly.
-xstage1 inp inn midp midn cms1 cmc1 vbn1 ib_fixed vdd 0 fixed_gain_stage
-xcmfb1 cms1 vcm amp1 vbn1 vdd 0 cmfb_amp
+xstage1 inp inn midp midn cms1 cmr1 cmc1 cmb1 ib_fixed vdd 0 fixed_gain_stage
+xcmfb1 cms1 cmr1 amp1 cmb1 vdd 0 cmfb_amp
 vinj1 cmc1 amp1 dc 0 ac 0
-xvga midp midn outp outn cms2 cmc2 vbn2 g0 g1 g2 g3 ib_vga vdd 0 vga_stage
-xcmfb2 cms2 vcm amp2 vbn2 vdd 0 cmfb_amp
+xvga midp midn outp outn cms2 cmr2 cmc2 cmb2 g0 g1 g2 g3 ib_vga vdd 0 vga_stage
+xcmfb2 cms2 cmr2 amp2 cmb2 vdd 0 cmfb_amp
 vinj2 cmc2 amp2 dc 0 ac 0
 xdac outp outn d0 d1 d2 d3 d4 d5 half g0 g1 g2 g3 vcm ib_dac vdd 0 offset_dac
 xcomp outp outn clk en dec vdd 0 strongarm_comparator

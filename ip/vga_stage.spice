@@ -1,67 +1,96 @@
 * tulvga VGA TC-TI stage, K = 2, binary-weighted degeneration
-.subckt vga_stage inp inn outp outn cmsense cmctrl vbn g0 g1 g2 g3 ib vdd vss
+.subckt vga_stage inp inn outp outn cmsense cmref cmctrl cmbias g0 g1 g2 g3 ib vdd vss
 
-* bias
-xmc ib ib nb vss sg13_lv_nmos w=2u l=2u ng=1             ; cascode gate one Vgs above nb
-xmb nb vbn vss vss sg13_lv_nmos w=4u l=1u ng=1           ; narrow, so the sinks' lower devices keep 0.3 V
-xrf nb vbn vss rppd w=0.5u l=100u                        ; gate filter with the tail gates
+* bias diode
+xmb ib vbn vss vss sg13_lv_nmos w=8u l=2u ng=2           ; pin at one Vgs
+xrf ib vbn vss rppd w=0.5u l=100u                        ; gate filter with the tail gates
 
 * input pair
-xm1p dp inp sp vss sg13_lv_nmos w=80u l=0.3u ng=10       ; gm 4.1 mS at 235 uA, gm R_S = 3.1 at code 15, small gate for stage 1's pole
-xm1n dn inn sn vss sg13_lv_nmos w=80u l=0.3u ng=10
+xm1p dp inp sp vss sg13_lv_nmos w=120u l=0.3u ng=15      ; gm 4.8 mS at 250 uA, gm R_S = 4.3 at code 15
+xm1n dn inn sn vss sg13_lv_nmos w=120u l=0.3u ng=15
 
 * split tails
-xmtp sp vbn vss vss sg13_lv_nmos w=96u l=1u ng=24        ; 24 x the diode
-xmtn sn vbn vss vss sg13_lv_nmos w=96u l=1u ng=24
+* Long and wide, because their V_DS follows stage 1's output common mode
+* from 0.19 V at ss_cold to 0.65 V at ff_hot.
+xmtp sp vbn vss vss sg13_lv_nmos w=192u l=2u ng=48       ; 24 x the diode
+xmtn sn vbn vss vss sg13_lv_nmos w=192u l=2u ng=48
 
 * degeneration array, G_u (1 + code)
-xru1 sp au1 vss rppd w=1u l=46u                          ; R_u/2 = 12.1k
+xru1 sp au1 vss rppd w=1u l=55.2u                        ; R_u/2 = 14.4k
 xsu au1 vdd bu1 vss sg13_lv_nmos w=2u l=0.13u ng=1       ; always on, as the bit 0 switch
-xru2 bu1 sn vss rppd w=1u l=46u
+xru2 bu1 sn vss rppd w=1u l=55.2u
 
 * bit 0, R_u
-xr01 sp a01 vss rppd w=1u l=46u
+xr01 sp a01 vss rppd w=1u l=55.2u
 xs0 a01 g0 b01 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xr02 b01 sn vss rppd w=1u l=46u
+xr02 b01 sn vss rppd w=1u l=55.2u
 
 * bit 1, R_u/2
-xr11 sp a11 vss rppd w=1u l=23u
+xr11 sp a11 vss rppd w=1u l=27.6u
 xs1 a11 g1 b11 vss sg13_lv_nmos w=4u l=0.13u ng=1        ; switch width scales with the branch
-xr12 b11 sn vss rppd w=1u l=23u
+xr12 b11 sn vss rppd w=1u l=27.6u
 
 * bit 2, R_u/4
-xr21 sp a21 vss rppd w=2u l=23u
+xr21 sp a21 vss rppd w=2u l=27.6u
 xs2 a21 g2 b21 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xr22 b21 sn vss rppd w=2u l=23u
+xr22 b21 sn vss rppd w=2u l=27.6u
 
 * bit 3, R_u/8
-xr31 sp a31 vss rppd w=4u l=23u
+xr31 sp a31 vss rppd w=4u l=27.6u
 xs3 a31 g3 b31 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xr32 b31 sn vss rppd w=4u l=23u
+xr32 b31 sn vss rppd w=4u l=27.6u
 
-* PMOS mirrors
-* No source resistors here: at 1.08 V they would push the pair into triode,
-* and the mirror noise is divided by stage 1's gain.
-xm2p dp dp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4
-xm3p outp dp vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8       ; K = 2
-xm2n dn dn vdd vdd sg13_lv_pmos w=40u l=0.3u ng=4
-xm3n outn dn vdd vdd sg13_lv_pmos w=80u l=0.3u ng=8
+* cascoded PMOS mirrors
+* The mirror runs in weak inversion, so it needs only 0.23 V under the
+* cascode, and its width lowers the impedance at the pair's drain without
+* loading the output. The cascode keeps the mirror's r_o off R_L.
+xm2p dp dp vdd vdd sg13_lv_pmos w=320u l=0.3u ng=32
+xm3p cp dp vdd vdd sg13_lv_pmos w=640u l=0.3u ng=64      ; K = 2
+xmap outp vcas cp vdd sg13_lv_pmos w=120u l=0.3u ng=12
+xm2n dn dn vdd vdd sg13_lv_pmos w=320u l=0.3u ng=32
+xm3n cn dn vdd vdd sg13_lv_pmos w=640u l=0.3u ng=64
+xman outn vcas cn vdd sg13_lv_pmos w=120u l=0.3u ng=12
 
 * loads and common-mode sense
-xrlp outp vss vss rppd w=1u l=39.5u                      ; R_L 10.4k, 6.2k with R_sense and the mirror r_o
-xrln outn vss vss rppd w=1u l=39.5u
-xrsp outp cmsense vss rppd w=0.5u l=198u                 ; 10 R_L
-xrsn outn cmsense vss rppd w=0.5u l=198u
+xrlp outp vss vss rppd w=1u l=29.4u                      ; R_L 7.7k
+xrln outn vss vss rppd w=1u l=29.4u
+xrsp outp cmsense vss rppd w=0.5u l=147u                 ; 10 R_L
+xrsn outn cmsense vss rppd w=0.5u l=147u
 
 * fixed sinks, cascoded
-xmfp fp vbn vss vss sg13_lv_nmos w=80u l=1u ng=20        ; 200 uA
-xmkp outp ib fp vss sg13_lv_nmos w=40u l=0.4u ng=5
-xmfn fn vbn vss vss sg13_lv_nmos w=80u l=1u ng=20
-xmkn outn ib fn vss sg13_lv_nmos w=40u l=0.4u ng=5
+xmfp fp vbn vss vss sg13_lv_nmos w=160u l=2u ng=40       ; 200 uA
+xmkp outp kg fp vss sg13_lv_nmos w=40u l=0.4u ng=5
+xmfn fn vbn vss vss sg13_lv_nmos w=160u l=2u ng=40
+xmkn outn kg fn vss sg13_lv_nmos w=40u l=0.4u ng=5
 
-* controlled sinks
-xmcp outp cmctrl vss vss sg13_lv_nmos w=4u l=1u ng=1     ; 95 uA at code 15, more at code 0 as the DAC share falls
-xmcn outn cmctrl vss vss sg13_lv_nmos w=4u l=1u ng=1
+* controlled sinks, driven as in stage 1
+* They also take up the DAC's common-mode share as it falls at low gain codes.
+xrct vdd ct vss rppd w=0.5u l=9.5u                        ; 5k, sets the loop gain
+xmct cd cmctrl ct vdd sg13_lv_pmos w=24u l=1u ng=1
+xmcd cd cd vss vss sg13_lv_nmos w=4u l=2u ng=1
+xmcp outp cd vss vss sg13_lv_nmos w=32u l=2u ng=8        ; 8 x the diode, 55 to 115 uA at code 15
+xmcn outn cd vss vss sg13_lv_nmos w=32u l=2u ng=8
+
+* cascode gate, a 1/35 replica of the cascode 0.26 V below vdd
+xrt vdd pt vss rppd w=0.5u l=50u                         ; 26k
+xmcr vcas vcas pt vdd sg13_lv_pmos w=3.4u l=0.3u ng=1
+xmsr vcas vbn vss vss sg13_lv_nmos w=8u l=2u ng=2        ; 10 uA
+
+* common-mode reference, 0.54 V below vdd
+* A fixed drop below vdd keeps the cascode and the mirror in saturation at
+* every supply, and the level stays above 0.5 V for the DAC and comparator.
+xrx vdd cmref vss rppd w=0.5u l=92u                      ; 48k
+xmsx cmref vbn vss vss sg13_lv_nmos w=8u l=2u ng=2
+
+* cascode gate for the fixed sinks
+xrq vdd aq vss rppd w=0.5u l=50u
+xmq kg vcas aq vdd sg13_lv_pmos w=3.4u l=0.3u ng=1       ; 10 uA, as the replica
+xrk kg kd vss rppd w=0.5u l=38u                          ; 20k
+xmkd kd kd vss vss sg13_lv_nmos w=4u l=1u ng=1
+
+* bias current for the CMFB amplifier
+xrc vdd ac vss rppd w=0.5u l=50u
+xmcb cmbias vcas ac vdd sg13_lv_pmos w=3.4u l=0.3u ng=1  ; 10 uA at tt, 8 to 13 uA over the corners
 
 * wire loads
 c_wop outp vss 15f
