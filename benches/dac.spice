@@ -1,4 +1,4 @@
-* tulvga dac: input-referred null of the offset DAC at codes 0 and 63
+* tulvga dac: input-referred null of the offset DAC at codes 0 and 63, mid-scale step and bias pin
 .include "$ROOT/benches/chain_fixture.spice"
 
 vd d 0 dc 0
@@ -9,6 +9,30 @@ ven en 0 0
 op
 let supply = v(vdd)
 set high = $&supply
+let ib_headroom_v = v(vdd) - v(ib_dac)
+print ib_headroom_v
+
+* mid-scale step at gain code 15, positive when code 32 pulls outp lower
+alter vd0 dc = $high
+alter vd1 dc = $high
+alter vd2 dc = $high
+alter vd3 dc = $high
+alter vd4 dc = $high
+alter vd5 dc = 0
+op
+let out = v(outp) - v(outn)
+set out31 = $&out
+alter vd0 dc = 0
+alter vd1 dc = 0
+alter vd2 dc = 0
+alter vd3 dc = 0
+alter vd4 dc = 0
+alter vd5 dc = $high
+op
+let mid_step_mv = 1000*($out31 - (v(outp) - v(outn)))
+print mid_step_mv
+
+* null sweeps
 alter vd5 dc = 0
 dc vd -60m 60m 0.5m
 wrdata null_code0.txt v(outp)-v(outn)

@@ -119,10 +119,51 @@ def dac_range_mv(low_code, high_code):
     return 1000 * min(abs(null_low), abs(null_high))
 
 
+def settling_ns(times, samples, start, stop, tolerance, window=40e-9):
+    """Time from start until the record stays within tolerance of its mean over the last window before stop."""
+    if not times[0] <= start < stop - window or stop > times[-1]:
+        raise FigureError("settling span outside the record")
+    tail = [y for t, y in zip(times, samples) if stop - window <= t <= stop]
+    if not tail:
+        raise FigureError("no samples in the final window")
+    final = sum(tail) / len(tail)
+    last = start
+    for t, y in zip(times, samples):
+        if start <= t <= stop and abs(y - final) > tolerance:
+            last = t
+    return 1e9 * (last - start)
+
+
+def phase_margin_deg(frequencies, voltage_loop, current_loop):
+    """Phase margin of the loop gain combined from voltage and current injection (Middlebrook)."""
+    loop = [(tv * ti - 1) / (tv + ti + 2) for tv, ti in zip(voltage_loop, current_loop)]
+    for k in range(len(loop) - 1):
+        if abs(loop[k]) >= 1 > abs(loop[k + 1]):
+            share = (math.log(abs(loop[k])) / (math.log(abs(loop[k])) - math.log(abs(loop[k + 1]))))
+            phase0 = math.atan2(loop[k].imag, loop[k].real)
+            phase1 = math.atan2(loop[k + 1].imag, loop[k + 1].real)
+            if phase1 - phase0 > math.pi:
+                phase1 -= 2 * math.pi
+            elif phase0 - phase1 > math.pi:
+                phase1 += 2 * math.pi
+            phase = phase0 + share * (phase1 - phase0)
+            return 180 + math.degrees(phase) if phase <= 0 else math.degrees(phase) - 180
+    raise FigureError("loop gain does not cross unity")
+
+
+def read_loop(path):
+    """Frequency and the complex voltage and current loop gains from the dac_loop deck."""
+    rows = read_columns(path, 6)
+    frequencies = [row[0] for row in rows]
+    voltage = [complex(row[1], row[2]) for row in rows]
+    current = [complex(row[4], row[5]) for row in rows]
+    return frequencies, voltage, current
+
+
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if len(argv) != 2:
-        raise FigureError("usage: figures.py stability|thd|dac")
+        raise FigureError("usage: figures.py stability|thd|dac|gain_step|dac_loop")
     what = argv[1]
     if what == "stability":
         values = read_named(os.path.join(folder, "margins.txt"))
@@ -136,6 +177,20 @@ def main(argv):
         low = read_columns(os.path.join(folder, "null_code0.txt"), 2)
         high = read_columns(os.path.join(folder, "null_code63.txt"), 2)
         print(f"range_mv = {dac_range_mv(low, high):.3f}")
+    elif what == "gain_step":
+        rows = read_columns(os.path.join(folder, "gain_step.txt"), 2)
+        times, samples = zip(*rows)
+        down = settling_ns(times, samples, 300.2e-9, 700e-9, 10e-3)
+        up = settling_ns(times, samples, 700.2e-9, 1100e-9, 10e-3)
+        print(f"settle_down_ns = {down:.2f}")
+        print(f"settle_up_ns = {up:.2f}")
+        print(f"settle_ns = {max(down, up):.2f}")
+    elif what == "dac_loop":
+        margins = {}
+        for code in (0, 15):
+            margins[code] = phase_margin_deg(*read_loop(os.path.join(folder, f"loop_code{code}.txt")))
+            print(f"pm_code{code}_deg = {margins[code]:.2f}")
+        print(f"pm_deg = {min(margins.values()):.2f}")
     else:
         raise FigureError(f"unknown figure set {what}")
 

@@ -73,6 +73,113 @@ class Worst(unittest.TestCase):
             figures.worst({"a": 50.0, "b": float("nan")}, ["a", "b"])
 
 
+def step_record(settle_ns, start=300e-9, stop=700e-9, size=0.3, final=0.02):
+    """A record that jumps by size at start and decays linearly onto final by start + settle_ns."""
+    times, samples = [], []
+    for k in range(4001):
+        t = 1100e-9 * k / 4000
+        if t < start:
+            y = 0.0
+        elif t < start + settle_ns * 1e-9:
+            y = final + size * (1 - (t - start) / (settle_ns * 1e-9))
+        else:
+            y = final
+        times.append(t)
+        samples.append(y)
+    return times, samples
+
+
+class Settling(unittest.TestCase):
+    def test_known_time(self):
+        # 300 mV falling linearly over 60 ns crosses 10 mV at 58 ns
+        times, samples = step_record(60)
+        self.assertAlmostEqual(figures.settling_ns(times, samples, 300e-9, 700e-9, 10e-3), 58.0, delta=0.6)
+
+    def test_negative_step(self):
+        times, samples = step_record(30, size=-0.3, final=-0.05)
+        self.assertAlmostEqual(figures.settling_ns(times, samples, 300e-9, 700e-9, 10e-3), 29.0, delta=0.6)
+
+    def test_worst_of_both_directions(self):
+        for first, second in ((20, 80), (80, 20)):
+            times, down = step_record(first)
+            _, up = step_record(second, start=700e-9, stop=1100e-9)
+            samples = [a if t < 700e-9 else b for t, a, b in zip(times, down, up)]
+            with tempfile.TemporaryDirectory() as folder:
+                with open(os.path.join(folder, "gain_step.txt"), "w") as handle:
+                    for t, y in zip(times, samples):
+                        handle.write(f"{t:.6e} {y:.6e}\n")
+                out = StringIO()
+                with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), redirect_stdout(out):
+                    figures.main(["figures.py", "gain_step"])
+                worst = float(out.getvalue().split("settle_ns = ")[1])
+                self.assertAlmostEqual(worst, 77.0, delta=1.0)
+
+    def test_span_outside_record_fails(self):
+        times, samples = step_record(30)
+        with self.assertRaises(figures.FigureError):
+            figures.settling_ns(times, samples, 300e-9, 1200e-9, 10e-3)
+
+
+def loop_rows(poles, gain=100.0, current_factor=1e6):
+    """Voltage and current loop gains that combine to gain over the given poles."""
+    rows = []
+    for k in range(321):
+        f = 10 ** (2 + k / 40)
+        loop = gain
+        for pole in poles:
+            loop /= 1 + 1j * f / pole
+        # Split loop into the pair Middlebrook's formula combines back: Ti = m Tv.
+        m = current_factor
+        a, b, c = m, -loop * (1 + m), -(1 + 2 * loop)
+        tv = (-b + (b * b - 4 * a * c) ** 0.5) / (2 * a)
+        rows.append((f, tv, m * tv))
+    return rows
+
+
+class PhaseMargin(unittest.TestCase):
+    def margin(self, poles, current_factor=1e6):
+        rows = loop_rows(poles, current_factor=current_factor)
+        return figures.phase_margin_deg([r[0] for r in rows], [r[1] for r in rows], [r[2] for r in rows])
+
+    def test_two_poles(self):
+        # 100 / ((1 + jf/1k)(1 + jf/100k)) crosses unity at 78.6 kHz, 52.6 degrees
+        self.assertAlmostEqual(self.margin([1e3, 1e5]), 52.6, delta=0.3)
+
+    def test_split_between_injections(self):
+        self.assertAlmostEqual(self.margin([1e3, 1e5], current_factor=3.0), 52.6, delta=0.3)
+
+    def test_three_poles_are_worse(self):
+        self.assertLess(self.margin([1e3, 1e5, 2e5]), 40.0)
+
+    def test_no_crossing_fails(self):
+        rows = [(10 ** (2 + k / 40), 0.5 + 0j, 0.5 + 0j) for k in range(100)]
+        with self.assertRaises(figures.FigureError):
+            figures.phase_margin_deg(*zip(*rows))
+
+    def test_worst_code_from_a_run_folder(self):
+        for first, second in (([1e3, 1e5], [1e3, 3e4]), ([1e3, 3e4], [1e3, 1e5])):
+            with tempfile.TemporaryDirectory() as folder:
+                for code, poles in ((0, first), (15, second)):
+                    with open(os.path.join(folder, f"loop_code{code}.txt"), "w") as handle:
+                        for f, tv, ti in loop_rows(poles):
+                            handle.write(f"{f:.8e} {tv.real:.10e} {tv.imag:.10e} {f:.8e} {ti.real:.10e} {ti.imag:.10e}\n")
+                out = StringIO()
+                with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), redirect_stdout(out):
+                    figures.main(["figures.py", "dac_loop"])
+                worst = float(out.getvalue().split("pm_deg = ")[-1])
+                self.assertAlmostEqual(worst, self.margin([1e3, 3e4]), delta=0.05)
+                self.assertLess(worst, 45.0)
+
+    def test_garbled_loop_file_fails(self):
+        with self.assertRaises(figures.FigureError):
+            figures.read_loop(os.path.join(CASES, "garbled_wave.txt"))
+
+    def test_missing_loop_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), self.assertRaises(figures.FigureError):
+                figures.main(["figures.py", "dac_loop"])
+
+
 class Files(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(figures.FigureError):
