@@ -5,8 +5,9 @@
 * inputs at their common mode, with a 1 mV step for the gain
 vd d 0 pwl(0 0 4000n 0 4001n 1m)
 
-* reset released once supply and bias are up
-vrst rst_n 0 pwl(0 0 300n 0 300.2n {vdd})
+* Reset is released 0.4 ns after a rising clock edge, the worst phase for the
+* search time, because the synchroniser then waits almost a whole period.
+vrst rst_n 0 pwl(0 0 300.4n 0 300.6n {vdd})
 
 * The user's gain code is 0 during the search, then 7, then 15.
 vgi0 gi0 0 pwl(0 0 2700n 0 2700.2n {vdd})
@@ -19,7 +20,7 @@ tran 0.2n 4300n
 let out = v(outp) - v(outn)
 let code = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5))/(v(vdd) + 1e-9)
 meas tran t_done when v(done)=0.6 rise=1
-let search_ns = (t_done - 300.2e-9)*1e9
+let search_ns = (t_done - 300.6e-9)*1e9
 meas tran trim_code find code at=2600n
 
 * output offset before the trim (mid-scale code, gain 15) and after it

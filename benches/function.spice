@@ -21,8 +21,10 @@ meas tran out_min min out from=4.0u to=4.4u
 meas tran outp_dc avg v(outp) from=4.0u to=4.4u
 meas tran outn_dc avg v(outn) from=4.0u to=4.4u
 let tone_gain_db = db((out_max - out_min)/2/1m)
-let outp_error_mv = 1000*(outp_dc - 0.7)
-let outn_error_mv = 1000*(outn_dc - 0.7)
+* the stated output common mode, 0.52 V below vdd
+let out_level = v(vdd)[length(v(vdd))-1] - 0.52
+let outp_error_mv = 1000*(outp_dc - out_level)
+let outn_error_mv = 1000*(outn_dc - out_level)
 let works = 0
 if done_end > 0.5*v(vdd)[length(v(vdd))-1]
   if tone_gain_db >= 34.5 and tone_gain_db <= 37.5

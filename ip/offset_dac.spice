@@ -36,30 +36,30 @@ xmtb sb bias vss vss sg13_lv_nmos w=24u l=4u ng=6
 xrsh sa sb vss rppd w=0.5u l=2000u
 
 * replica input pair, 1/16 of the VGA pair
-xm1a da vcm sa vss sg13_lv_nmos w=5u l=0.3u ng=1
-xm1b db tap sb vss sg13_lv_nmos w=5u l=0.3u ng=1
+xm1a da vcm sa vss sg13_lv_nmos w=7.5u l=0.3u ng=1
+xm1b db tap sb vss sg13_lv_nmos w=7.5u l=0.3u ng=1
 
 * replica degeneration, 16 x the VGA resistors, held at code 15
 * The replica never follows the gain code, so the line stays still when
 * the code changes. The cells' switched groups carry the gain tracking.
 * Two 0.25 um switches in series stand in for 0.125 um, below the minimum width.
-xru1 sa au1 vss rppd w=1u l=736u
+xru1 sa au1 vss rppd w=1u l=883u
 xsu1 au1 vdd cu1 vss sg13_lv_nmos w=0.25u l=0.13u
 xsu2 cu1 vdd bu1 vss sg13_lv_nmos w=0.25u l=0.13u
-xru2 bu1 sb vss rppd w=1u l=736u
-xr01 sa a01 vss rppd w=1u l=736u
+xru2 bu1 sb vss rppd w=1u l=883u
+xr01 sa a01 vss rppd w=1u l=883u
 xs01 a01 vdd c01 vss sg13_lv_nmos w=0.25u l=0.13u
 xs02 c01 vdd b01 vss sg13_lv_nmos w=0.25u l=0.13u
-xr02 b01 sb vss rppd w=1u l=736u
-xr11 sa a11 vss rppd w=1u l=368u
+xr02 b01 sb vss rppd w=1u l=883u
+xr11 sa a11 vss rppd w=1u l=442u
 xs1 a11 vdd b11 vss sg13_lv_nmos w=0.25u l=0.13u
-xr12 b11 sb vss rppd w=1u l=368u
-xr21 sa a21 vss rppd w=2u l=368u
+xr12 b11 sb vss rppd w=1u l=442u
+xr21 sa a21 vss rppd w=2u l=442u
 xs2 a21 vdd b21 vss sg13_lv_nmos w=0.5u l=0.13u
-xr22 b21 sb vss rppd w=2u l=368u
-xr31 sa a31 vss rppd w=4u l=368u
+xr22 b21 sb vss rppd w=2u l=442u
+xr31 sa a31 vss rppd w=4u l=442u
 xs3 a31 vdd b31 vss sg13_lv_nmos w=1u l=0.13u
-xr32 b31 sb vss rppd w=4u l=368u
+xr32 b31 sb vss rppd w=4u l=442u
 
 * replica mirror
 * Large, because its mismatch scales with the 16 uA branch current, which is
