@@ -35,3 +35,16 @@ ci:
 clean:
 	$(MAKE) -C rtl clean
 	rm -rf build
+
+# fixed-gain stage layout, from the kit's PCells
+PYTHON_EXE ?= $(shell python3 -c 'import klayout.db' 2>/dev/null && echo python3)
+SG13G2_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	@if [ -n "$(PYTHON_EXE)" ]; then \
+		$(PYTHON_EXE) layout/fixed_gain_stage.py; \
+	else \
+		KLAYOUT_PATH=$(SG13G2_KLAYOUT) klayout -zz -n sg13g2 -r layout/fixed_gain_stage.py; \
+	fi
