@@ -107,10 +107,12 @@ PORTS = ["inp", "inn", "outp", "outn", "cmsense", "cmref", "cmctrl",
          "cmbias", "ib", "vdd", "vss"]
 
 # Rows from bottom to top. An entry is a device name, "name/k" for one of
-# k equal parts of its fingers or segments, or "dummy". A resistor's first
-# net is at its bottom end, and "name^" swaps its ends. MOS drains and gates
-# face up and sources down, except in the PMOS row, whose sources face the
-# degeneration resistors above.
+# k equal parts of its fingers or segments, or "dummy". A capacitor is
+# centred in its row. A resistor's first net is at its bottom end, and
+# "name^" swaps its ends. MOS drains and gates face up and sources down,
+# except in the PMOS row, whose sources face the resistors above. Where a
+# row is shared_below, its straps come down on Metal4 over the lower row's
+# Metal2 straps, so the two rows share one track per net.
 ROWS = [
     dict(kind="rppd", dummy=(0.5, 12),
          devices=["dummy", "rfp^", "rtp^", "rb^", "rs2^", "rkd^", "rtn^", "rfn^", "dummy"]),
@@ -122,8 +124,8 @@ ROWS = [
          devices=["mkp", "dummy", "m1p/4", "m1n/4", "m1n/4", "m1p/4", "dummy", "mkn"]),
     dict(kind="nmos", dummy=(10, 0.5),
          devices=["dummy", "m1n/4", "m1p/4", "m1p/4", "m1n/4", "dummy"]),
-    dict(kind="rppd", dummy=(0.5, 41), capacitor="cs",
-         devices=["dummy", "rsp", "rlp", "rf", "rs", "rk", "rgr", "rln", "rsn", "dummy"]),
+    dict(kind="rppd", dummy=(0.5, 41),
+         devices=["dummy", "rsp", "rlp", "rf", "rs", "cs", "rk", "rgr", "rln", "rsn", "dummy"]),
     dict(kind="pmos", dummy=(12, 0.3), gate_below=True,
          devices=["mcp", "dummy"] + ["m3p/7", "m2p/7"] * 7 + ["dummy", "mr", "mq", "mcb", "dummy"]
          + ["m2n/7", "m3n/7"] * 7 + ["dummy", "mcn"]),
@@ -136,16 +138,22 @@ TIE_BANDS = {0, 1, 2, 3, 4, 5}
 
 # Nets routed on their own Metal4 column over the devices, mirrored about
 # the centre, rather than in the channel on the left
-LOCAL_COLUMNS = {"inp": -2, "inn": 2, "dp": -4, "dn": 4, "sp": -6, "sn": 6,
-                 "outp": -8, "outn": 8, "fp": -10, "fn": 10}
+LOCAL_COLUMNS = {"inp": -2, "inn": 2, "sp": -6, "sn": 6, "fp": -10, "fn": 10,
+                 "dp": -22.5, "dn": 22.5, "outp": -24, "outn": 24}
 
 WIDE_NETS = {"vdd", "vss"}
+
+# Nets of the two halves, whose tracks may share a slot
+MIRRORED = {"outp": "outn", "dp": "dn", "sp": "sn", "fp": "fn", "ap": "an", "bp": "bn",
+            "tsp": "tsn", "fsp": "fsn", "inp": "inn"}
+MIRRORED.update({n: p for p, n in MIRRORED.items()})
 
 GRID = 0.005
 DEVICE_GAP = 1.2
 RESISTOR_GAP = 1.0
 BAND_MARGIN = 0.8
 STRAP = 0.29
+STUB = 1.0
 TRACK = 0.5
 WIDE_TRACK = 1.0
 COLUMN = 0.6
@@ -236,6 +244,7 @@ class Terminal:
         self.x0, self.x1, self.y, self.net, self.side = x0, x1, y, net, side
         self.layer = layer
         self.pad = None
+        self.strap = layer
 
 
 class Row:
@@ -261,8 +270,13 @@ def mos_terminals(drawing, cell, x, y, nets, gate_below, kind):
         up = not is_source if kind == "nmos" else is_source
         x0, x1 = x + cx - STRAP / 2, x + cx + STRAP / 2
         drawing.box("metal1", x0, y, x1, y + finger)
-        drawing.box("metal2", x0, y, x1, y + finger)
-        drawing.cuts("via1", x0, y + 0.05, x1, y + finger - 0.05)
+
+        # Metal2 only at the end the strap leaves from, so that drain and
+        # source straps do not run side by side over the finger
+        stub = min(finger, STUB)
+        end0, end1 = (y + finger - stub, y + finger) if up else (y, y + stub)
+        drawing.box("metal2", x0, end0, x1, end1)
+        drawing.cuts("via1", x0, end0 + 0.05, x1, end1 - 0.05)
         terminals.append(Terminal(x0, x1, y + finger if up else y, net,
                                   "up" if up else "down", "metal2"))
 
@@ -360,6 +374,8 @@ def place_row(drawing, row, y, centre):
     dummy_net = "vdd" if kind == "pmos" else "vss"
 
     def footprint(name, parts):
+        if len(SIZES.get(name, ())) == 2:
+            return SIZES[name][0] + 1.2
         if kind == "rppd":
             w, l, count = (spec["dummy"][0], 0, 1) if name == "dummy" else part_size(name, parts)
             return count * w + (count - 1) * RESISTOR_GAP + 0.4
@@ -368,11 +384,20 @@ def place_row(drawing, row, y, centre):
 
     gap = DEVICE_GAP if kind != "rppd" else 1.5 * RESISTOR_GAP
     entries = [parse(entry) for entry in spec["devices"]]
-    total = sum(footprint(name, parts) for name, parts, _ in entries) + gap * (len(entries) - 1)
-    x = snap(centre - total / 2)
+    widths = [footprint(name, parts) for name, parts, _ in entries]
+    capacitors = [i for i, (name, _, _) in enumerate(entries) if len(SIZES.get(name, ())) == 2]
+    if capacitors:
+        first = capacitors[0]
+        x = centre - widths[first] / 2 - sum(widths[:first]) - gap * first
+    else:
+        x = centre - (sum(widths) + gap * (len(entries) - 1)) / 2
+    x = snap(x)
     extents = []
     for name, parts, swapped in entries:
-        if kind in ("nmos", "pmos"):
+        if len(SIZES.get(name, ())) == 2:
+            w, l = SIZES[name]
+            terminals, extent = capacitor_terminals(drawing, w, l, NETS[name], x + 0.6, y + 5.2)
+        elif kind in ("nmos", "pmos"):
             if name == "dummy":
                 finger, l = spec["dummy"]
                 params = {"w": um(finger), "l": um(l), "ng": 1}
@@ -396,13 +421,6 @@ def place_row(drawing, row, y, centre):
         row.terminals.extend(terminals)
         extents.append(extent)
         x = snap(extent[2] + gap)
-
-    if "capacitor" in spec:
-        name = spec["capacitor"]
-        w, l = SIZES[name]
-        terminals, extent = capacitor_terminals(drawing, w, l, NETS[name], snap(x + 4), y + 5.2)
-        row.terminals.extend(terminals)
-        extents.append(extent)
 
     left = min(e[0] for e in extents)
     right = max(e[2] for e in extents)
@@ -469,37 +487,83 @@ def build(drawing, offsets, centre):
 
 
 def plan_bands(rows):
-    """List each band's ties and tracks, bottom to top."""
+    """List each band's tracks, bottom to top, with the terminals on each."""
     bands = []
     for index in range(len(rows) + 1):
         lower = rows[index - 1] if index > 0 else None
         upper = rows[index] if index < len(rows) else None
         shared = upper is not None and upper.spec.get("shared_below", False)
-        below = [t for t in lower.terminals if t.side == "up"] if lower else []
-        above = [t for t in upper.terminals if t.side == "down"] if upper else []
-        tracks = []
-        for terminal in below:
-            terminal.strap = "metal2" if terminal.layer != "metal4" else "metal4"
-            key = (terminal.net, "shared" if shared else "below")
-            if key not in [t[0] for t in tracks]:
-                tracks.append((key, []))
-            dict(tracks)[key].append(terminal)
-        for terminal in above:
-            terminal.strap = "metal4" if shared or terminal.layer == "metal4" else "metal2"
-            key = (terminal.net, "shared" if shared else "above")
-            if key not in [t[0] for t in tracks]:
-                tracks.append((key, []))
-            dict(tracks)[key].append(terminal)
-        bands.append(dict(tie=index in TIE_BANDS, tracks=tracks))
+        sites = []
+        if lower:
+            for terminal in lower.terminals:
+                if terminal.side == "up":
+                    terminal.strap = "metal4" if terminal.layer == "metal4" else "metal2"
+                    sites.append((terminal, "shared" if shared else "below"))
+        if upper:
+            for terminal in upper.terminals:
+                if terminal.side == "down":
+                    terminal.strap = "metal4" if shared or terminal.layer == "metal4" else "metal2"
+                    sites.append((terminal, "shared" if shared else "above"))
+        tracks = {}
+        for terminal, group in sites:
+            tracks.setdefault((terminal.net, group), []).append(terminal)
+        bands.append(dict(tie=index in TIE_BANDS, tracks=list(tracks.items())))
     return bands
 
 
-def band_height(band):
+def plan_columns(bands, rows):
+    """Give a Metal4 column to every net with more than one track, and to every port."""
+    count = {}
+    for band in bands:
+        for (net, _), _ in band["tracks"]:
+            count[net] = count.get(net, 0) + 1
+    nets = [net for net in count if count[net] > 1 or net in PORTS]
+    nets += [net for net in PORTS if net not in nets]
+    channel = sorted((net for net in nets if net not in LOCAL_COLUMNS),
+                     key=lambda net: (net not in WIDE_NETS, net != "vss", nets.index(net)))
+    columns = {}
+    x = min(row.extent[0] for row in rows) - 2.0
+    for net in channel:
+        width = WIDE_COLUMN if net in WIDE_NETS else COLUMN
+        columns[net] = (x - width, x)
+        x -= width + 0.6
+    for net, offset in LOCAL_COLUMNS.items():
+        if net in nets:
+            columns[net] = (offset - COLUMN / 2, offset + COLUMN / 2)
+    return columns
+
+
+def track_span(net, terminals, columns):
+    x0 = min(t.x0 for t in terminals)
+    x1 = max(t.x1 for t in terminals)
+    if net in columns:
+        x0, x1 = min(x0, columns[net][0]), max(x1, columns[net][1])
+    return x0, x1
+
+
+def plan_slots(band, columns):
+    """Stack a band's tracks; the two halves' nets share a slot where they do not overlap."""
+    slots = []
+    for (net, group), terminals in band["tracks"]:
+        span = track_span(net, terminals, columns)
+        partner = MIRRORED.get(net)
+        for slot in slots:
+            other = slot[0]
+            if (len(slot) == 1 and other[0] == partner and other[1] == group
+                    and (span[1] + 1.0 < other[3][0] or other[3][1] + 1.0 < span[0])):
+                slot.append((net, group, terminals, span))
+                break
+        else:
+            slots.append([(net, group, terminals, span)])
+    return slots
+
+
+def band_height(slots, tie):
     height = 2 * BAND_MARGIN
-    if band["tie"]:
+    if tie:
         height += 0.78 + 0.6
-    for (net, _), _ in band["tracks"]:
-        height += (WIDE_TRACK if net in WIDE_NETS else TRACK) + 0.4
+    for slot in slots:
+        height += max(WIDE_TRACK if net in WIDE_NETS else TRACK for net, _, _, _ in slot) + 0.4
     return height
 
 
@@ -508,14 +572,15 @@ def main():
         sys.exit("the SG13_dev PCell library did not load")
     output = os.path.join("build", "layout", "fixed_gain_stage.gds")
 
-    # first pass at the origin, for the row heights
+    # first pass at the origin, for the row heights; x does not change
     trial = Drawing()
     rows = build(trial, [0.0] * len(ROWS), 0.0)
     bands = plan_bands(rows)
+    columns = plan_columns(bands, rows)
     offsets = []
     cursor = 0.0
     for row, band in zip(rows, bands):
-        cursor += band_height(band)
+        cursor += band_height(plan_slots(band, columns), band["tie"])
         offsets.append(cursor - row.extent[1])
         cursor += row.extent[3] - row.extent[1]
 
@@ -534,46 +599,25 @@ def main():
         if band["tie"]:
             ties.append((y, index))
             y += 0.78 + 0.6
-        for (net, _), terminals in band["tracks"]:
-            width = WIDE_TRACK if net in WIDE_NETS else TRACK
+        for slot in plan_slots(band, columns):
+            width = max(WIDE_TRACK if net in WIDE_NETS else TRACK for net, _, _, _ in slot)
             track_y = y + width / 2
-            for terminal in terminals:
-                draw_strap(drawing, terminal, track_y, width)
-            span = [min(t.x0 for t in terminals), max(t.x1 for t in terminals)]
-            tracks.append(dict(net=net, y=track_y, width=width, span=span))
+            for net, _, terminals, span in slot:
+                for terminal in terminals:
+                    draw_strap(drawing, terminal, track_y, width)
+                tracks.append(dict(net=net, y=track_y, width=width, span=span))
             y += width + 0.4
-
-    # columns: nets with more than one track, and every port
-    count = {}
-    for track in tracks:
-        count[track["net"]] = count.get(track["net"], 0) + 1
-    column_nets = [net for net in count if count[net] > 1 or net in PORTS]
-    column_nets += [net for net in PORTS if net not in column_nets]
-    left_edge = min(row.extent[0] for row in rows)
-    channel = sorted((n for n in column_nets if n not in LOCAL_COLUMNS),
-                     key=lambda n: (n not in WIDE_NETS, n != "vss", column_nets.index(n)))
-    columns = {}
-    x = left_edge - 2.0
-    for net in channel:
-        width = WIDE_COLUMN if net in WIDE_NETS else COLUMN
-        columns[net] = (x - width, x)
-        x -= width + 0.6
-    for net, offset in LOCAL_COLUMNS.items():
-        if net in column_nets:
-            columns[net] = (offset - COLUMN / 2, offset + COLUMN / 2)
 
     for track in tracks:
         net = track["net"]
         x0, x1 = track["span"]
         if net in columns:
             c0, c1 = columns[net]
-            x0, x1 = min(x0, c0), max(x1, c1)
             drawing.cuts("via3", c0 + 0.05, track["y"] - track["width"] / 2 + 0.05,
                          c1 - 0.05, track["y"] + track["width"] / 2 - 0.05)
         drawing.box("metal3", x0, track["y"] - track["width"] / 2, x1, track["y"] + track["width"] / 2)
 
     # substrate and well ties, joined to their columns on Metal1
-    right_edge = max(row.extent[2] for row in rows)
     strips = []
     for y, index in ties:
         neighbours = [rows[i].extent for i in (index - 1, index) if 0 <= i < len(rows)]
