@@ -137,9 +137,10 @@ ROWS = [
 TIE_BANDS = {0, 1, 2, 3, 4, 5}
 
 # Nets routed on their own Metal4 column over the devices, mirrored about
-# the centre, rather than in the channel on the left
+# the centre, rather than in the channel on the left. These carry branch
+# current, so their columns are wide enough for two cuts at each track.
 LOCAL_COLUMNS = {"inp": -2, "inn": 2, "sp": -6, "sn": 6, "fp": -10, "fn": 10,
-                 "dp": -22.5, "dn": 22.5, "outp": -24, "outn": 24}
+                 "dp": -22.5, "dn": 22.5, "outp": -27, "outn": 27}
 
 WIDE_NETS = {"vdd", "vss"}
 
@@ -157,6 +158,7 @@ STUB = 1.0
 TRACK = 0.5
 WIDE_TRACK = 1.0
 COLUMN = 0.6
+LOCAL_COLUMN = 1.0
 WIDE_COLUMN = 2.0
 
 LAYERS = {
@@ -269,12 +271,13 @@ def mos_terminals(drawing, cell, x, y, nets, gate_below, kind):
         net = source if is_source else drain
         up = not is_source if kind == "nmos" else is_source
         x0, x1 = x + cx - STRAP / 2, x + cx + STRAP / 2
-        drawing.box("metal1", x0, y, x1, y + finger)
 
-        # Metal2 only at the end the strap leaves from, so that drain and
-        # source straps do not run side by side over the finger
+        # Widen the strip and add Metal2 only at the end the strap leaves
+        # from. Full-length straps coupled drain to source, and the wide
+        # Metal1 coupled drain to gate.
         stub = min(finger, STUB)
         end0, end1 = (y + finger - stub, y + finger) if up else (y, y + stub)
+        drawing.box("metal1", x0, end0, x1, end1)
         drawing.box("metal2", x0, end0, x1, end1)
         drawing.cuts("via1", x0, end0 + 0.05, x1, end1 - 0.05)
         terminals.append(Terminal(x0, x1, y + finger if up else y, net,
@@ -529,7 +532,7 @@ def plan_columns(bands, rows):
         x -= width + 0.6
     for net, offset in LOCAL_COLUMNS.items():
         if net in nets:
-            columns[net] = (offset - COLUMN / 2, offset + COLUMN / 2)
+            columns[net] = (offset - LOCAL_COLUMN / 2, offset + LOCAL_COLUMN / 2)
     return columns
 
 
