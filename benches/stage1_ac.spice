@@ -20,8 +20,8 @@ xdut inp inn midp midn cms1 cmr1 cmc1 cmb1 ib_fixed vdd 0 fixed_gain_stage
 xcmfb1 cms1 cmr1 cmc1 cmb1 vdd 0 cmfb_amp
 
 * load: the VGA at code 15 with its own common-mode loop
-xvga midp midn outp outn cms2 cmc2 vbn2 vdd vdd vdd vdd ib_vga vdd 0 vga_stage
-xcmfb2 cms2 vcm cmc2 ib_dac vdd 0 cmfb_amp
+xvga midp midn outp outn cms2 cmr2 cmc2 cmb2 vdd vdd vdd vdd ib_vga vdd 0 vga_stage
+xcmfb2 cms2 cmr2 cmc2 cmb2 vdd 0 cmfb_amp
 cop outp 0 200f
 con outn 0 200f
 
