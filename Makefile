@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl test function signoff pending ci clean
+.PHONY: all deps rtl test function signoff rules layout-png crossings pending ci clean
 
 all: rtl
 
@@ -19,11 +19,22 @@ test: deps rtl
 function: deps rtl
 	signoff sim signoff/tulvga.toml function --corner tt
 
-signoff: rtl
+signoff: rtl layout
 	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# the own check of rules LU.b and wide-metal spacing on the drawn stage
+rules: layout
+	$(PYTHON_EXE) layout/rule_check.py build/layout/fixed_gain_stage.gds fixed_gain_stage
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/fixed_gain_stage.gds doc/fixed_gain_stage_layout.png
+
+# crossings of the specification's ranges, outside CI; results in doc/crossings.rst
+crossings: rtl layout
+	scripts/crossings.sh
 
 pending:
 	@echo "signoff/pending:"
