@@ -15,16 +15,18 @@ SIZES = {
     "m1n": (240, 0.5, 24),
     "mtp": (288, 2, 36),
     "mtn": (288, 2, 36),
-    "mfp": (248, 2, 31),
-    "mfn": (248, 2, 31),
-    "mkp": (48, 0.4, 6),
-    "mkn": (48, 0.4, 6),
+    "mfp": (160, 2, 20),
+    "mfn": (160, 2, 20),
+    "mkp": (32, 0.4, 4),
+    "mkn": (32, 0.4, 4),
     "m2p": (168, 0.3, 14),
     "m3p": (168, 0.3, 14),
     "m2n": (168, 0.3, 14),
     "m3n": (168, 0.3, 14),
-    "mcp": (24, 1, 4),
-    "mcn": (24, 1, 4),
+    "mcp": (16, 2, 4),
+    "mcn": (16, 2, 4),
+    "mct": (16, 1, 1),
+    "mcd": (2, 2, 1),
     "mr": (4.8, 0.3, 1),
     "ms": (8, 2, 1),
     "mq": (4.8, 0.3, 1),
@@ -43,8 +45,8 @@ SIZES = {
     "rln": (1, 41, 1),
     "rsp": (0.5, 205, 5),
     "rsn": (0.5, 205, 5),
-    "rfp": (3.1, 2.2, 1),
-    "rfn": (3.1, 2.2, 1),
+    "rfp": (2, 2.2, 1),
+    "rfn": (2, 2.2, 1),
     "rrr": (0.5, 8, 1),
     "rgr": (0.5, 22.8, 2),
     "rs2": (0.5, 12, 1),
@@ -52,7 +54,8 @@ SIZES = {
     "rk": (0.5, 38, 2),
     "rkd": (0.5, 12, 1),
     "rrc": (0.5, 8, 1),
-    "cs": (40, 40),
+    "rct": (0.5, 9.5, 1),
+    "cs": (52, 52),
 }
 
 # Connections as in the schematic: MOS (drain, gate, source), resistor (a, b),
@@ -71,8 +74,10 @@ NETS = {
     "m3p": ("outp", "dp", "bp"),
     "m2n": ("dn", "dn", "an"),
     "m3n": ("outn", "dn", "bn"),
-    "mcp": ("outp", "cmctrl", "vdd"),
-    "mcn": ("outn", "cmctrl", "vdd"),
+    "mcp": ("outp", "cd", "vss"),
+    "mcn": ("outn", "cd", "vss"),
+    "mct": ("cd", "cmctrl", "ct"),
+    "mcd": ("cd", "cd", "vss"),
     "mr": ("cmref", "gr", "ar"),
     "ms": ("gr", "vbn", "rs"),
     "mq": ("kg", "gr", "aq"),
@@ -100,6 +105,7 @@ NETS = {
     "rk": ("kg", "kd"),
     "rkd": ("ks", "vss"),
     "rrc": ("vdd", "ac"),
+    "rct": ("vdd", "ct"),
     "cs": ("sp", "sn"),
 }
 
@@ -117,20 +123,20 @@ ROWS = [
     dict(kind="rppd", dummy=(0.5, 12),
          devices=["dummy", "rfp^", "rtp^", "rb^", "rs2^", "rkd^", "rtn^", "rfn^", "dummy"]),
     dict(kind="nmos", dummy=(8, 2), shared_below=True,
-         devices=["dummy", "mfp", "mb", "ms", "mkd", "mfn", "dummy"]),
+         devices=["dummy", "mfp", "mb", "ms", "mcd", "mkd", "mfn", "dummy"]),
     dict(kind="nmos", dummy=(8, 2),
          devices=["dummy", "mtp/2", "mtn/2", "mtn/2", "mtp/2", "dummy"]),
     dict(kind="nmos", dummy=(10, 0.5),
-         devices=["mkp", "dummy", "m1p/4", "m1n/4", "m1n/4", "m1p/4", "dummy", "mkn"]),
-    dict(kind="nmos", dummy=(10, 0.5),
          devices=["dummy", "m1n/4", "m1p/4", "m1p/4", "m1n/4", "dummy"]),
+    dict(kind="nmos", dummy=(10, 0.5),
+         devices=["mcp", "mkp", "dummy", "m1p/4", "m1n/4", "m1n/4", "m1p/4", "dummy", "mkn", "mcn"]),
     dict(kind="rppd", dummy=(0.5, 41),
-         devices=["dummy", "rsp", "rlp", "rf", "rs", "cs", "rk", "rgr", "rln", "rsn", "dummy"]),
+         devices=["dummy", "rf", "rs", "rsp", "rlp", "cs", "rln", "rsn", "rgr", "rk", "dummy"]),
     dict(kind="pmos", dummy=(12, 0.3), gate_below=True,
-         devices=["mcp", "dummy"] + ["m3p/7", "m2p/7"] * 7 + ["dummy", "mr", "mq", "mcb", "dummy"]
-         + ["m2n/7", "m3n/7"] * 7 + ["dummy", "mcn"]),
+         devices=["dummy"] + ["m3p/7", "m2p/7"] * 7 + ["dummy", "mr", "mq", "mct", "mcb", "dummy"]
+         + ["m2n/7", "m3n/7"] * 7 + ["dummy"]),
     dict(kind="rppd", dummy=(0.5, 8), shared_below=True,
-         devices=["dummy", "rdp^", "rop^", "rrr^", "rrq^", "rrc^", "ron^", "rdn^", "dummy"]),
+         devices=["dummy", "rdp^", "rop^", "rrr^", "rrq^", "rct^", "rrc^", "ron^", "rdn^", "dummy"]),
 ]
 
 # Bands are numbered from the one below the first row; these hold substrate ties
@@ -139,8 +145,8 @@ TIE_BANDS = {0, 1, 2, 3, 4, 5}
 # Nets routed on their own Metal4 column over the devices, mirrored about
 # the centre, rather than in the channel on the left. These carry branch
 # current, so their columns are wide enough for two cuts at each track.
-LOCAL_COLUMNS = {"inp": -2, "inn": 2, "sp": -6, "sn": 6, "fp": -10, "fn": 10,
-                 "dp": -22.5, "dn": 22.5, "outp": -27, "outn": 27}
+LOCAL_COLUMNS = {"inp": -2, "inn": 2, "sp": -6, "sn": 6, "fp": -21, "fn": 21,
+                 "dp": -28.5, "dn": 28.5, "outp": -32.5, "outn": 32.5}
 
 WIDE_NETS = {"vdd", "vss"}
 
@@ -479,10 +485,10 @@ def draw_strap(drawing, terminal, track_y, width):
     drawing.cuts(via, x0 + 0.05, track_y - width / 2 + 0.05, x1 - 0.05, track_y + width / 2 - 0.05)
 
 
-def build(drawing, offsets, centre):
-    """Place every row at its offset and return the rows."""
+def build(drawing, offsets, centres):
+    """Place every row at its offset and centre, and return the rows."""
     rows = []
-    for spec, y in zip(ROWS, offsets):
+    for spec, y, centre in zip(ROWS, offsets, centres):
         row = Row(spec)
         place_row(drawing, row, y, centre)
         rows.append(row)
@@ -575,9 +581,19 @@ def main():
         sys.exit("the SG13_dev PCell library did not load")
     output = os.path.join("build", "layout", "fixed_gain_stage.gds")
 
-    # first pass at the origin, for the row heights; x does not change
+    # The footprints in place_row are estimates, so a row of many devices
+    # drifts off the centre line. A first pass measures the drift and the
+    # rows are then placed to cancel it, except those centred on their MIM.
     trial = Drawing()
-    rows = build(trial, [0.0] * len(ROWS), 0.0)
+    rows = build(trial, [0.0] * len(ROWS), [0.0] * len(ROWS))
+    centres = []
+    for row in rows:
+        has_capacitor = any(len(SIZES.get(parse(entry)[0], ())) == 2 for entry in row.spec["devices"])
+        centres.append(0.0 if has_capacitor else snap(-(row.extent[0] + row.extent[2]) / 2))
+
+    # second pass, for the row heights; x does not change after it
+    trial = Drawing()
+    rows = build(trial, [0.0] * len(ROWS), centres)
     bands = plan_bands(rows)
     columns = plan_columns(bands, rows)
     offsets = []
@@ -588,7 +604,7 @@ def main():
         cursor += row.extent[3] - row.extent[1]
 
     drawing = Drawing()
-    rows = build(drawing, offsets, 0.0)
+    rows = build(drawing, offsets, centres)
     bands = plan_bands(rows)
 
     # tracks, bottom to top
