@@ -47,15 +47,13 @@ clean:
 	$(MAKE) -C rtl clean
 	rm -rf build
 
-# fixed-gain stage layout, from the kit's PCells. LVS refuses ideal capacitors,
-# so the drawn cell is compared with the stage's schematic less its wire loads.
+# fixed-gain stage layout, from the kit's PCells
 PYTHON_EXE ?= $(shell python3 -c 'import klayout.db' 2>/dev/null && echo python3)
 SG13G2_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout
 layout:
 	@mkdir -p build/layout
-	@sed '/^\* wire loads/,/^\.ends/{/^\.ends/!d;}' ip/fixed_gain_stage.spice > build/layout/fixed_gain_stage.spice
 	@if [ -n "$(PYTHON_EXE)" ]; then \
 		$(PYTHON_EXE) layout/fixed_gain_stage.py; \
 	else \

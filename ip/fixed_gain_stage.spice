@@ -79,10 +79,4 @@ xrkd ks vss vss rppd w=0.5u l=12u
 xrrc vdd ac vss rppd w=0.5u l=8u
 xmcb cmbias gr ac vdd sg13_lv_pmos w=4.8u l=0.3u ng=1    ; 10 uA at tt, 10 to 14 uA over the corners
 
-* wire loads
-c_wop outp vss 10f
-c_won outn vss 10f
-c_wdp dp vss 8f
-c_wdn dn vss 8f
-c_wcm cmsense vss 5f
 .ends

@@ -133,20 +133,20 @@ xmc0g1a c0g1a line vss vss sg13_lv_nmos w=0.3u l=3u ng=2
 xmc0g1b c0g1b line vss vss sg13_lv_nmos w=0.3u l=3u ng=2
 xsc0g1a c0g1a g1_p c0 vss sg13_lv_nmos w=0.28u l=0.13u
 xsc0g1b c0g1b g1_p c0 vss sg13_lv_nmos w=0.28u l=0.13u
-xdc0g1a c0g1a g1_n outp vss sg13_lv_nmos w=0.28u l=0.13u
-xdc0g1b c0g1b g1_n outn vss sg13_lv_nmos w=0.28u l=0.13u
+xdc0g1a c0g1a g1_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc0g1b c0g1b g1_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmc0g2a c0g2a line vss vss sg13_lv_nmos w=0.6u l=3u ng=4
 xmc0g2b c0g2b line vss vss sg13_lv_nmos w=0.6u l=3u ng=4
 xsc0g2a c0g2a g2_p c0 vss sg13_lv_nmos w=0.56u l=0.13u
 xsc0g2b c0g2b g2_p c0 vss sg13_lv_nmos w=0.56u l=0.13u
-xdc0g2a c0g2a g2_n outp vss sg13_lv_nmos w=0.56u l=0.13u
-xdc0g2b c0g2b g2_n outn vss sg13_lv_nmos w=0.56u l=0.13u
+xdc0g2a c0g2a g2_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc0g2b c0g2b g2_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmc0g3a c0g3a line vss vss sg13_lv_nmos w=1.2u l=3u ng=8
 xmc0g3b c0g3b line vss vss sg13_lv_nmos w=1.2u l=3u ng=8
 xsc0g3a c0g3a g3_p c0 vss sg13_lv_nmos w=1.12u l=0.13u
 xsc0g3b c0g3b g3_p c0 vss sg13_lv_nmos w=1.12u l=0.13u
-xdc0g3a c0g3a g3_n outp vss sg13_lv_nmos w=1.12u l=0.13u
-xdc0g3b c0g3b g3_n outn vss sg13_lv_nmos w=1.12u l=0.13u
+xdc0g3a c0g3a g3_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc0g3b c0g3b g3_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 
 * c1
 xmc1f c1 line vss vss sg13_lv_nmos w=1.8u l=3u ng=12
@@ -154,26 +154,26 @@ xmc1g0a c1g0a line vss vss sg13_lv_nmos w=0.3u l=3u ng=2
 xmc1g0b c1g0b line vss vss sg13_lv_nmos w=0.3u l=3u ng=2
 xsc1g0a c1g0a g0_p c1 vss sg13_lv_nmos w=0.28u l=0.13u
 xsc1g0b c1g0b g0_p c1 vss sg13_lv_nmos w=0.28u l=0.13u
-xdc1g0a c1g0a g0_n outp vss sg13_lv_nmos w=0.28u l=0.13u
-xdc1g0b c1g0b g0_n outn vss sg13_lv_nmos w=0.28u l=0.13u
+xdc1g0a c1g0a g0_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc1g0b c1g0b g0_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmc1g1a c1g1a line vss vss sg13_lv_nmos w=0.6u l=3u ng=4
 xmc1g1b c1g1b line vss vss sg13_lv_nmos w=0.6u l=3u ng=4
 xsc1g1a c1g1a g1_p c1 vss sg13_lv_nmos w=0.56u l=0.13u
 xsc1g1b c1g1b g1_p c1 vss sg13_lv_nmos w=0.56u l=0.13u
-xdc1g1a c1g1a g1_n outp vss sg13_lv_nmos w=0.56u l=0.13u
-xdc1g1b c1g1b g1_n outn vss sg13_lv_nmos w=0.56u l=0.13u
+xdc1g1a c1g1a g1_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc1g1b c1g1b g1_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmc1g2a c1g2a line vss vss sg13_lv_nmos w=1.2u l=3u ng=8
 xmc1g2b c1g2b line vss vss sg13_lv_nmos w=1.2u l=3u ng=8
 xsc1g2a c1g2a g2_p c1 vss sg13_lv_nmos w=1.12u l=0.13u
 xsc1g2b c1g2b g2_p c1 vss sg13_lv_nmos w=1.12u l=0.13u
-xdc1g2a c1g2a g2_n outp vss sg13_lv_nmos w=1.12u l=0.13u
-xdc1g2b c1g2b g2_n outn vss sg13_lv_nmos w=1.12u l=0.13u
+xdc1g2a c1g2a g2_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc1g2b c1g2b g2_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmc1g3a c1g3a line vss vss sg13_lv_nmos w=2.4u l=3u ng=16
 xmc1g3b c1g3b line vss vss sg13_lv_nmos w=2.4u l=3u ng=16
 xsc1g3a c1g3a g3_p c1 vss sg13_lv_nmos w=2.24u l=0.13u
 xsc1g3b c1g3b g3_p c1 vss sg13_lv_nmos w=2.24u l=0.13u
-xdc1g3a c1g3a g3_n outp vss sg13_lv_nmos w=2.24u l=0.13u
-xdc1g3b c1g3b g3_n outn vss sg13_lv_nmos w=2.24u l=0.13u
+xdc1g3a c1g3a g3_n outp vss sg13_lv_nmos w=0.28u l=0.13u
+xdc1g3b c1g3b g3_n outn vss sg13_lv_nmos w=0.28u l=0.13u
 
 * c2
 xmc2f c2 line vss vss sg13_lv_nmos w=3.6u l=3u ng=24
@@ -181,26 +181,26 @@ xmc2g0a c2g0a line vss vss sg13_lv_nmos w=0.6u l=3u ng=4
 xmc2g0b c2g0b line vss vss sg13_lv_nmos w=0.6u l=3u ng=4
 xsc2g0a c2g0a g0_p c2 vss sg13_lv_nmos w=0.56u l=0.13u
 xsc2g0b c2g0b g0_p c2 vss sg13_lv_nmos w=0.56u l=0.13u
-xdc2g0a c2g0a g0_n outp vss sg13_lv_nmos w=0.56u l=0.13u
-xdc2g0b c2g0b g0_n outn vss sg13_lv_nmos w=0.56u l=0.13u
+xdc2g0a c2g0a g0_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc2g0b c2g0b g0_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmc2g1a c2g1a line vss vss sg13_lv_nmos w=1.2u l=3u ng=8
 xmc2g1b c2g1b line vss vss sg13_lv_nmos w=1.2u l=3u ng=8
 xsc2g1a c2g1a g1_p c2 vss sg13_lv_nmos w=1.12u l=0.13u
 xsc2g1b c2g1b g1_p c2 vss sg13_lv_nmos w=1.12u l=0.13u
-xdc2g1a c2g1a g1_n outp vss sg13_lv_nmos w=1.12u l=0.13u
-xdc2g1b c2g1b g1_n outn vss sg13_lv_nmos w=1.12u l=0.13u
+xdc2g1a c2g1a g1_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc2g1b c2g1b g1_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmc2g2a c2g2a line vss vss sg13_lv_nmos w=2.4u l=3u ng=16
 xmc2g2b c2g2b line vss vss sg13_lv_nmos w=2.4u l=3u ng=16
 xsc2g2a c2g2a g2_p c2 vss sg13_lv_nmos w=2.24u l=0.13u
 xsc2g2b c2g2b g2_p c2 vss sg13_lv_nmos w=2.24u l=0.13u
-xdc2g2a c2g2a g2_n outp vss sg13_lv_nmos w=2.24u l=0.13u
-xdc2g2b c2g2b g2_n outn vss sg13_lv_nmos w=2.24u l=0.13u
+xdc2g2a c2g2a g2_n outp vss sg13_lv_nmos w=0.28u l=0.13u
+xdc2g2b c2g2b g2_n outn vss sg13_lv_nmos w=0.28u l=0.13u
 xmc2g3a c2g3a line vss vss sg13_lv_nmos w=4.8u l=3u ng=32
 xmc2g3b c2g3b line vss vss sg13_lv_nmos w=4.8u l=3u ng=32
 xsc2g3a c2g3a g3_p c2 vss sg13_lv_nmos w=4.48u l=0.13u
 xsc2g3b c2g3b g3_p c2 vss sg13_lv_nmos w=4.48u l=0.13u
-xdc2g3a c2g3a g3_n outp vss sg13_lv_nmos w=4.48u l=0.13u
-xdc2g3b c2g3b g3_n outn vss sg13_lv_nmos w=4.48u l=0.13u
+xdc2g3a c2g3a g3_n outp vss sg13_lv_nmos w=0.56u l=0.13u
+xdc2g3b c2g3b g3_n outn vss sg13_lv_nmos w=0.56u l=0.13u
 
 * c3
 xmc3f c3 line vss vss sg13_lv_nmos w=7.2u l=3u ng=48
@@ -208,26 +208,26 @@ xmc3g0a c3g0a line vss vss sg13_lv_nmos w=1.2u l=3u ng=8
 xmc3g0b c3g0b line vss vss sg13_lv_nmos w=1.2u l=3u ng=8
 xsc3g0a c3g0a g0_p c3 vss sg13_lv_nmos w=1.12u l=0.13u
 xsc3g0b c3g0b g0_p c3 vss sg13_lv_nmos w=1.12u l=0.13u
-xdc3g0a c3g0a g0_n outp vss sg13_lv_nmos w=1.12u l=0.13u
-xdc3g0b c3g0b g0_n outn vss sg13_lv_nmos w=1.12u l=0.13u
+xdc3g0a c3g0a g0_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdc3g0b c3g0b g0_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmc3g1a c3g1a line vss vss sg13_lv_nmos w=2.4u l=3u ng=16
 xmc3g1b c3g1b line vss vss sg13_lv_nmos w=2.4u l=3u ng=16
 xsc3g1a c3g1a g1_p c3 vss sg13_lv_nmos w=2.24u l=0.13u
 xsc3g1b c3g1b g1_p c3 vss sg13_lv_nmos w=2.24u l=0.13u
-xdc3g1a c3g1a g1_n outp vss sg13_lv_nmos w=2.24u l=0.13u
-xdc3g1b c3g1b g1_n outn vss sg13_lv_nmos w=2.24u l=0.13u
+xdc3g1a c3g1a g1_n outp vss sg13_lv_nmos w=0.28u l=0.13u
+xdc3g1b c3g1b g1_n outn vss sg13_lv_nmos w=0.28u l=0.13u
 xmc3g2a c3g2a line vss vss sg13_lv_nmos w=4.8u l=3u ng=32
 xmc3g2b c3g2b line vss vss sg13_lv_nmos w=4.8u l=3u ng=32
 xsc3g2a c3g2a g2_p c3 vss sg13_lv_nmos w=4.48u l=0.13u
 xsc3g2b c3g2b g2_p c3 vss sg13_lv_nmos w=4.48u l=0.13u
-xdc3g2a c3g2a g2_n outp vss sg13_lv_nmos w=4.48u l=0.13u
-xdc3g2b c3g2b g2_n outn vss sg13_lv_nmos w=4.48u l=0.13u
+xdc3g2a c3g2a g2_n outp vss sg13_lv_nmos w=0.56u l=0.13u
+xdc3g2b c3g2b g2_n outn vss sg13_lv_nmos w=0.56u l=0.13u
 xmc3g3a c3g3a line vss vss sg13_lv_nmos w=9.6u l=3u ng=64
 xmc3g3b c3g3b line vss vss sg13_lv_nmos w=9.6u l=3u ng=64
 xsc3g3a c3g3a g3_p c3 vss sg13_lv_nmos w=8.96u l=0.13u
 xsc3g3b c3g3b g3_p c3 vss sg13_lv_nmos w=8.96u l=0.13u
-xdc3g3a c3g3a g3_n outp vss sg13_lv_nmos w=8.96u l=0.13u
-xdc3g3b c3g3b g3_n outn vss sg13_lv_nmos w=8.96u l=0.13u
+xdc3g3a c3g3a g3_n outp vss sg13_lv_nmos w=1.12u l=0.13u
+xdc3g3b c3g3b g3_n outn vss sg13_lv_nmos w=1.12u l=0.13u
 
 * c4
 xmc4f c4 line vss vss sg13_lv_nmos w=14.4u l=3u ng=96
@@ -235,26 +235,26 @@ xmc4g0a c4g0a line vss vss sg13_lv_nmos w=2.4u l=3u ng=16
 xmc4g0b c4g0b line vss vss sg13_lv_nmos w=2.4u l=3u ng=16
 xsc4g0a c4g0a g0_p c4 vss sg13_lv_nmos w=2.24u l=0.13u
 xsc4g0b c4g0b g0_p c4 vss sg13_lv_nmos w=2.24u l=0.13u
-xdc4g0a c4g0a g0_n outp vss sg13_lv_nmos w=2.24u l=0.13u
-xdc4g0b c4g0b g0_n outn vss sg13_lv_nmos w=2.24u l=0.13u
+xdc4g0a c4g0a g0_n outp vss sg13_lv_nmos w=0.28u l=0.13u
+xdc4g0b c4g0b g0_n outn vss sg13_lv_nmos w=0.28u l=0.13u
 xmc4g1a c4g1a line vss vss sg13_lv_nmos w=4.8u l=3u ng=32
 xmc4g1b c4g1b line vss vss sg13_lv_nmos w=4.8u l=3u ng=32
 xsc4g1a c4g1a g1_p c4 vss sg13_lv_nmos w=4.48u l=0.13u
 xsc4g1b c4g1b g1_p c4 vss sg13_lv_nmos w=4.48u l=0.13u
-xdc4g1a c4g1a g1_n outp vss sg13_lv_nmos w=4.48u l=0.13u
-xdc4g1b c4g1b g1_n outn vss sg13_lv_nmos w=4.48u l=0.13u
+xdc4g1a c4g1a g1_n outp vss sg13_lv_nmos w=0.56u l=0.13u
+xdc4g1b c4g1b g1_n outn vss sg13_lv_nmos w=0.56u l=0.13u
 xmc4g2a c4g2a line vss vss sg13_lv_nmos w=9.6u l=3u ng=64
 xmc4g2b c4g2b line vss vss sg13_lv_nmos w=9.6u l=3u ng=64
 xsc4g2a c4g2a g2_p c4 vss sg13_lv_nmos w=8.96u l=0.13u
 xsc4g2b c4g2b g2_p c4 vss sg13_lv_nmos w=8.96u l=0.13u
-xdc4g2a c4g2a g2_n outp vss sg13_lv_nmos w=8.96u l=0.13u
-xdc4g2b c4g2b g2_n outn vss sg13_lv_nmos w=8.96u l=0.13u
+xdc4g2a c4g2a g2_n outp vss sg13_lv_nmos w=1.12u l=0.13u
+xdc4g2b c4g2b g2_n outn vss sg13_lv_nmos w=1.12u l=0.13u
 xmc4g3a c4g3a line vss vss sg13_lv_nmos w=19.2u l=3u ng=128
 xmc4g3b c4g3b line vss vss sg13_lv_nmos w=19.2u l=3u ng=128
 xsc4g3a c4g3a g3_p c4 vss sg13_lv_nmos w=17.92u l=0.13u
 xsc4g3b c4g3b g3_p c4 vss sg13_lv_nmos w=17.92u l=0.13u
-xdc4g3a c4g3a g3_n outp vss sg13_lv_nmos w=17.92u l=0.13u
-xdc4g3b c4g3b g3_n outn vss sg13_lv_nmos w=17.92u l=0.13u
+xdc4g3a c4g3a g3_n outp vss sg13_lv_nmos w=2.24u l=0.13u
+xdc4g3b c4g3b g3_n outn vss sg13_lv_nmos w=2.24u l=0.13u
 
 * c5
 xmc5f c5 line vss vss sg13_lv_nmos w=28.8u l=3u ng=192
@@ -262,26 +262,26 @@ xmc5g0a c5g0a line vss vss sg13_lv_nmos w=4.8u l=3u ng=32
 xmc5g0b c5g0b line vss vss sg13_lv_nmos w=4.8u l=3u ng=32
 xsc5g0a c5g0a g0_p c5 vss sg13_lv_nmos w=4.48u l=0.13u
 xsc5g0b c5g0b g0_p c5 vss sg13_lv_nmos w=4.48u l=0.13u
-xdc5g0a c5g0a g0_n outp vss sg13_lv_nmos w=4.48u l=0.13u
-xdc5g0b c5g0b g0_n outn vss sg13_lv_nmos w=4.48u l=0.13u
+xdc5g0a c5g0a g0_n outp vss sg13_lv_nmos w=0.56u l=0.13u
+xdc5g0b c5g0b g0_n outn vss sg13_lv_nmos w=0.56u l=0.13u
 xmc5g1a c5g1a line vss vss sg13_lv_nmos w=9.6u l=3u ng=64
 xmc5g1b c5g1b line vss vss sg13_lv_nmos w=9.6u l=3u ng=64
 xsc5g1a c5g1a g1_p c5 vss sg13_lv_nmos w=8.96u l=0.13u
 xsc5g1b c5g1b g1_p c5 vss sg13_lv_nmos w=8.96u l=0.13u
-xdc5g1a c5g1a g1_n outp vss sg13_lv_nmos w=8.96u l=0.13u
-xdc5g1b c5g1b g1_n outn vss sg13_lv_nmos w=8.96u l=0.13u
+xdc5g1a c5g1a g1_n outp vss sg13_lv_nmos w=1.12u l=0.13u
+xdc5g1b c5g1b g1_n outn vss sg13_lv_nmos w=1.12u l=0.13u
 xmc5g2a c5g2a line vss vss sg13_lv_nmos w=19.2u l=3u ng=128
 xmc5g2b c5g2b line vss vss sg13_lv_nmos w=19.2u l=3u ng=128
 xsc5g2a c5g2a g2_p c5 vss sg13_lv_nmos w=17.92u l=0.13u
 xsc5g2b c5g2b g2_p c5 vss sg13_lv_nmos w=17.92u l=0.13u
-xdc5g2a c5g2a g2_n outp vss sg13_lv_nmos w=17.92u l=0.13u
-xdc5g2b c5g2b g2_n outn vss sg13_lv_nmos w=17.92u l=0.13u
+xdc5g2a c5g2a g2_n outp vss sg13_lv_nmos w=2.24u l=0.13u
+xdc5g2b c5g2b g2_n outn vss sg13_lv_nmos w=2.24u l=0.13u
 xmc5g3a c5g3a line vss vss sg13_lv_nmos w=38.4u l=3u ng=256
 xmc5g3b c5g3b line vss vss sg13_lv_nmos w=38.4u l=3u ng=256
 xsc5g3a c5g3a g3_p c5 vss sg13_lv_nmos w=35.84u l=0.13u
 xsc5g3b c5g3b g3_p c5 vss sg13_lv_nmos w=35.84u l=0.13u
-xdc5g3a c5g3a g3_n outp vss sg13_lv_nmos w=35.84u l=0.13u
-xdc5g3b c5g3b g3_n outn vss sg13_lv_nmos w=35.84u l=0.13u
+xdc5g3a c5g3a g3_n outp vss sg13_lv_nmos w=4.48u l=0.13u
+xdc5g3b c5g3b g3_n outn vss sg13_lv_nmos w=4.48u l=0.13u
 
 * ch
 xmchf chalf line vss vss sg13_lv_nmos w=0.9u l=6u ng=6
@@ -295,20 +295,20 @@ xmchg1a chalfg1a line vss vss sg13_lv_nmos w=0.3u l=6u ng=2
 xmchg1b chalfg1b line vss vss sg13_lv_nmos w=0.3u l=6u ng=2
 xschg1a chalfg1a g1_p chalf vss sg13_lv_nmos w=0.28u l=0.13u
 xschg1b chalfg1b g1_p chalf vss sg13_lv_nmos w=0.28u l=0.13u
-xdchg1a chalfg1a g1_n outp vss sg13_lv_nmos w=0.28u l=0.13u
-xdchg1b chalfg1b g1_n outn vss sg13_lv_nmos w=0.28u l=0.13u
+xdchg1a chalfg1a g1_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdchg1b chalfg1b g1_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmchg2a chalfg2a line vss vss sg13_lv_nmos w=0.6u l=6u ng=4
 xmchg2b chalfg2b line vss vss sg13_lv_nmos w=0.6u l=6u ng=4
 xschg2a chalfg2a g2_p chalf vss sg13_lv_nmos w=0.56u l=0.13u
 xschg2b chalfg2b g2_p chalf vss sg13_lv_nmos w=0.56u l=0.13u
-xdchg2a chalfg2a g2_n outp vss sg13_lv_nmos w=0.56u l=0.13u
-xdchg2b chalfg2b g2_n outn vss sg13_lv_nmos w=0.56u l=0.13u
+xdchg2a chalfg2a g2_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdchg2b chalfg2b g2_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 xmchg3a chalfg3a line vss vss sg13_lv_nmos w=1.2u l=6u ng=8
 xmchg3b chalfg3b line vss vss sg13_lv_nmos w=1.2u l=6u ng=8
 xschg3a chalfg3a g3_p chalf vss sg13_lv_nmos w=1.12u l=0.13u
 xschg3b chalfg3b g3_p chalf vss sg13_lv_nmos w=1.12u l=0.13u
-xdchg3a chalfg3a g3_n outp vss sg13_lv_nmos w=1.12u l=0.13u
-xdchg3b chalfg3b g3_n outn vss sg13_lv_nmos w=1.12u l=0.13u
+xdchg3a chalfg3a g3_n outp vss sg13_lv_nmos w=0.15u l=0.13u
+xdchg3b chalfg3b g3_n outn vss sg13_lv_nmos w=0.15u l=0.13u
 
 * steering switches
 xs0p outp d0_p c0 vss sg13_lv_nmos w=0.15u l=0.13u

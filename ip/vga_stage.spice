@@ -52,10 +52,10 @@ xm3n cn dn vdd vdd sg13_lv_pmos w=640u l=0.3u ng=64
 xman outn vcas cn vdd sg13_lv_pmos w=120u l=0.3u ng=12
 
 * loads and common-mode sense
-xrlp outp vss vss rppd w=1u l=29.4u                      ; R_L 7.7k
-xrln outn vss vss rppd w=1u l=29.4u
-xrsp outp cmsense vss rppd w=0.5u l=147u                 ; 10 R_L
-xrsn outn cmsense vss rppd w=0.5u l=147u
+xrlp outp vss vss rppd w=1u l=30.4u                      ; R_L 8.0k
+xrln outn vss vss rppd w=1u l=30.4u
+xrsp outp cmsense vss rppd w=0.5u l=152u                 ; 10 R_L
+xrsn outn cmsense vss rppd w=0.5u l=152u
 
 * fixed sinks, cascoded
 xmfp fp vbn vss vss sg13_lv_nmos w=160u l=2u ng=40       ; 200 uA
