@@ -136,3 +136,167 @@ largest cells appear at the output, and the capacitance with every cell on one
 side reaches 65 fF against a 50 fF target (22 to 28 fF at tt and ss). It
 stays under 50 fF up to about code 47. Cascodes from a stacked diode also went
 into triode at ff and were removed.
+
+Gain following the supply
+-------------------------
+The first chain gave 32.87 / 35.55 / 37.01 dB at 1.08 / 1.2 / 1.32 V at tt,
+while process, resistor corner and temperature each moved it by tenths of a
+dB. Moving one setting at a time on scratch copies of the ac bench showed two
+causes. The PMOS mirror outputs sat at vcm, so their V_SD, and with it their
+r_o (about 9.5k beside a 9.3k R_L in stage 1), followed vdd one to one. And
+stage 1's pair drain sits at vdd - V_SG(M2), while its source is fixed by the
+0.7 V input, so the pair's V_DS went from 0.18 to 0.41 V and its r_o (2.3k
+at 1.08 V) took a varying share of the signal current from the mirror diode.
+
+Lowering both output common modes to fixed levels was not enough. At 0.55 V,
+stage 1 still gave 17.28 / 17.77 / 18.09 dB over the supply. Letting each
+reference follow vdd (an ideal vdd - 0.5 V in the scratch deck) made the VGA
+flat (17.70 / 17.77 / 17.77 dB), because its input and output both moved with
+the supply, and left stage 1 with 17.33 / 17.78 / 18.05 dB from its pair.
+
+Each stage now makes its own reference. Stage 1 uses a 1/35 replica of its
+mirror diode whose drain sits 120 mV above its gate, so its outputs follow
+vdd and the diode's Vsg (0.61 V at ss_cold to 0.97 V at ff_hot). The VGA
+outputs sit at a fixed drop of 10 uA through 48k below vdd.
+
+Controlled sinks at a common mode that follows vdd
+--------------------------------------------------
+With the new references, the CMFB loops held the outputs 90 mV below their
+reference at ff_cold (0.829 V against 0.920 V). The five-transistor
+amplifier's output cannot go below its input common mode minus Vgs, while the
+NMOS controlled sinks needed their gate lower still at ff. A PMOS controlled
+source at each output fixed the range (first at 6/1 um, whose 0.69 V of Vsg
+still put the amplifier in triode, then at 24/1 um), but it added its
+current to the branch. Power reached 4.56 and 4.64 mW at ff_cold and ff_hot,
+and the source was off at ss_hot and at code 0, where the DAC's common-mode
+share falls. The amplifier now drives a degenerated PMOS into an NMOS diode,
+and the controlled sinks mirror it 8 to 1. This keeps cmctrl near vdd - Vsg
+and adds no current at the outputs.
+
+The translator raised the loop gain, and the VGA loop had 31 degrees at tt
+and 35 degrees at ff_cold. Source resistors on the translators (5k in both
+stages) and half the amplifier's tail current (4/2 um, about 5 uA) brought
+the worst margins to 55 degrees (stage 1) and 49 degrees (VGA), both at
+ff_cold.
+
+Gain spread over the corners, second round
+------------------------------------------
+With the supply dependence gone, the chain spanned 32.50 dB (ff_hot) to
+36.06 dB (ss_cold). Moved one at a time, 85 C cost 1.30 dB and MOS ff
+1.24 dB. Operating points of the VGA at mos ss and mos ff showed its mirror
+r_o falling from 9.9k to 7.1k beside a 10.4k R_L, which alone moves R_eff by
+1.4 dB.
+
+Longer VGA mirrors only raised the gain. At L = 0.45 and 0.6 um the span
+stayed at 2.77 and 2.71 dB, and the bandwidth fell to 40 and 32 MHz. A
+cascode on a moderate-inversion mirror left M3 at 0.19 V against a Vdsat of
+0.17 V, and the gain moved -0.60 / +0.39 dB with the supply through the
+mirror ratio. The VGA mirror now runs in weak inversion (320/640 um at
+L = 0.3 um, Vdsat 0.13 V) under a 120 um cascode whose gate comes from a
+replica 0.26 V below vdd. This took the mirror's r_o off R_L and left gm R_S
+(1.7) as the VGA's main spread. The degeneration array was scaled by 1.2, the
+pair widened to 120 um (gm 4.8 mS, gm R_S 4.3), and R_L set for the gain.
+
+The VGA tails (L = 1 um) then ran at 207 uA at ss_cold and 303 uA at ff_hot
+against 24 times a 10 uA diode, because their V_DS now follows stage 1's
+output common mode (0.19 to 0.65 V). Power reached 4.58 mW at ff_hot. The
+tails, their diode and every device on that line are now L = 2 um.
+
+The figures, from scratch runs of the chain on the schematic at each
+setting moved alone from tt: supply -0.46 / +0.36 dB (stage 1's pair),
+temperature -0.95 / +0.52 dB, resistor corner -0.16 / +0.01 dB, MOS corner
++0.37 / -0.48 dB. Over the five corners the chain, with stage 1 extracted,
+gives 34.92 to 36.88 dB (sign-off run in the README).
+
+Bandwidth with the gain restored
+--------------------------------
+With the VGA's R_eff now equal to its R_L, the VGA's output pole set the
+chain at 43 to 47 MHz. Capacitive degeneration in stage 1 was sized on the
+chain rather than on the stage. At 34, 40, 46 and 52 um squares, the worst
+corner gave 63, 59, 67 and 81 MHz, with at most 0.16 dB of peaking at 52 um.
+Its zero sits near the VGA's output pole, which does not depend on the gain
+code, so the cancellation holds at every code. Both go as rppd times a
+capacitance, so they track over the corners.
+
+The new offset DAC then cut the chain to 62 MHz at tt. Its dump switches put
+about 133 um of minimum-length switch on each output. They carry only a few
+uA in triode, so they were narrowed by 8 (0.15 um at least). With stage 1
+extracted, the chain now gives 60.3 MHz (ff_hot) to 85.2 MHz.
+
+Output offset at code 0 after one trim
+--------------------------------------
+The VGA's output-side offset (mirror, tails and sinks) does not scale with
+the gain code, while the DAC's correction does. From the kit's mismatch
+coefficients (PMOS 2.2 mV um, NMOS 3.9 mV um), the weak-inversion mirror
+dominates, because its whole Vth mismatch shows in the current (gm/I about 25
+per volt). Two attempts at a larger mirror failed on bandwidth. Four times
+the area at the same W/L (640/1280 um at L = 0.6 um) took the chain to 38.5
+to 53.8 MHz, and twice the width at L = 0.3 um to 45.4 MHz at ff_hot. The
+mirror's gate capacitance sits on the pole that the stage-1 zero
+compensates. Source degeneration would cost the same pole and the cascode's
+headroom at 1.08 V. With the mirror as it is, the code-0 offset over 20
+samples reached 45.6 mV at tt, 38.9 mV at ss_hot and 39.2 mV at ss_cold (cal
+bench, stage 1 on the schematic, before the dump switches were narrowed and
+R_L raised by 3%).
+
+A third attempt ranked the contributors. A 1 mV gate shift on each VGA device
+in turn, at codes 15 and 0 on a scratch copy of the chain at tt, gives the
+offset that one trim at code 15 leaves at code 0. Weighted by each device's
+sigma, the total was 16.9 mV: mirror diode 11.6, mirror output 8.3, tails
+7.6, fixed sinks 3.5, controlled sinks 3.2 mV, and the input pair nothing,
+because its offset scales with the gain. Lengthening the tails, the fixed
+sinks and the controlled sinks to four times their area gave only 16.3 mV,
+because the longer controlled sinks raised the output resistance and with it
+the mirror's share. The tails, the fixed sinks and the rest of the bias line
+alone at L = 4 um (same W/L, so the same Vdsat) gave 15.4 mV, with gain,
+bandwidth, power and every loop unchanged within 0.1 dB, 0.5 MHz, 0.04 mW
+and 1 degree. That change is in the design. The mirror stays the dominant
+source, and this row keeps little margin.
+
+Bias pins
+---------
+The stage bias pins were two stacked diodes, 1.015 V at ss_cold against
+1.08 V. Each pin is now one diode (stage 1's with its 62 mV resistor), and
+the cascode gates of the fixed sinks come from their own 10 uA branches fed
+by PMOS copies of the stage's replica. The pins leave a chip's PMOS source at
+least 0.63 V (ss_cold), and every bench feeds them from a PMOS mirror on vdd.
+
+CMFB tail current
+-----------------
+The CMFB tails carried 22.8 and 16.0 uA against 10 uA, because their L and
+degeneration differed from the diodes they shared. Each amplifier now
+mirrors its own diode, fed by a PMOS copy in its stage. The tails carry 4 to
+7 uA over the corners, half the diode's current.
+
+Offset DAC for gain steps
+-------------------------
+A gain step from 15 to 0 with the DAC at code 47 peaked at -320 mV and took
+217 ns to settle within 10 mV, because the replica followed the gain code
+and the line slewed the cell gates. The replica is now held at code 15 and
+the line stays still. Each unit cell is a fixed group and four groups
+weighted 6 : 2 : 4 : 8 : 16, switched in their drains by the gain code. A
+first try turned off groups fully off. That moved the DAC's common-mode
+current (the output common mode went to 0.95 and 0.23 V) and kicked the line
+by 56 mV through the gate charge, and the steps took 111 and 133 ns. An off
+group now sinks half its current from each output, so the common-mode
+current and every drain voltage stay put. The steps now settle within 10 mV
+in 9 to 12 ns (15 to 0) and 34 to 42 ns (0 to 15) over the corners. The
+VGA's gain is nearly linear in the code since its redesign, and the groups
+follow it within 4% (code 0: 0.162 against 0.167 of code 15).
+
+The cells' fingers (0.15 by 3 um) run in weak inversion, and the spread of
+the mid-scale step over 20 samples (sigma 5.7 mV of 28 mV at ss_cold) puts
+the unit sigma near 2.5%, against the 1% of the residual budget. The
+residual over the same samples stays under 320 uV.
+
+The drain equaliser's loop gain is measured by double injection at a
+zero-volt source in the line, which is a short in layout. Voltage injection
+alone reads a flat 45 dB, because the amplifier drives a purely capacitive
+line from a high output resistance.
+
+Kit rule deck
+-------------
+The kit's KLayout deck has no LU.b rule. On a drawn test case it also passed
+two 0.5 um Metal1 lines 0.20 um apart over 5 um (M1.e), because it checks
+metal against its own wide part. The project's own check (make rules) reports
+both, and CI runs it on the drawn stage.

@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it
-and saw only the requirements and the plan. They worked concrete cases by hand
-and reported the faults below. A second reading of the plan and specification
-added cases S1 and S2. Each row names the project's test or run that covers
-it, or says plainly that none is built yet.
+The plan was read and calculated against the specification before any design
+work, by worked cases at the worst corner with the plan's own figures (rows R1
+to R11, then S1 and S2). After the first whole chain landed, its netlists,
+benches and logic were read and calculated against the specification in the
+same way, and its corners were rerun with one setting moved at a time
+(supply, process, resistor corner, temperature), which gave rows T1 to T9.
+Each row names the test or run that covers it, or says plainly that none is
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +23,10 @@ it, or says plainly that none is built yet.
      - At the planned currents gm R_S was near 1, so 1/gm was half of each
        stage's denominator and the gain moved over 3 dB with temperature.
      - serious
-     - Both stages biased for gm R_S of 3 or more at tt: stage 1 at 350 uA a
-       branch (gm 6.8 mS, R_S 445 ohm), the VGA at 235 uA (gm 4.1 mS, R_S
-       756 ohm at code 15).
+     - Stage 1 at 350 uA a branch (gm 6.8 mS, R_S 415 ohm, gm R_S 2.8), the
+       VGA at 250 uA (gm 4.8 mS, R_S 900 ohm at code 15, gm R_S 4.3).
      - gain_max row at every corner, with each stage's gain printed by the ac
-       bench. The crossings run is not built yet.
+       bench; the crossings run (doc/crossings.rst).
    * - R2
      - The gain formula left out the common-mode sense resistors, which cost
        0.8 dB a stage.
@@ -36,15 +38,17 @@ it, or says plainly that none is built yet.
        off at ff_cold, opening the common-mode loop.
      - serious
      - A cascoded fixed sink takes most of the branch and the controlled sink
-       keeps 20% or more at tt.
+       keeps 20% or more at tt. The controlled sinks are now driven from the
+       CMFB amplifier through a PMOS into their diode (T1).
      - ac and stability benches print v(cmctrl) of both loops at every
        corner; the thd bench prints the output common mode at 1.08 V.
    * - R4
      - A DAC with a fixed unit current trims at one gain code only, leaving
        over 100 mV at the output at code 0.
      - serious
-     - The DAC unit current comes from a scaled replica of the VGA
-       transconductor under the same gain code, driven from a divider on vcm.
+     - The DAC unit current comes from a replica of the VGA transconductor at
+       code 15, driven from a divider on vcm, and each cell's code-switched
+       groups scale it with the gain code (T6).
      - Project rows trim_offset_code0 and trim_offset_code7 from the cal
        bench, over the 20 mismatch samples at ss_cold and ss_hot.
    * - R5
@@ -52,15 +56,15 @@ it, or says plainly that none is built yet.
        stage 1's outputs leave M3 too little headroom.
      - serious
      - Full scale is promised at codes 1 to 15 and reported at code 0.
-     - The thd bench at codes 0 and 7 at ss_cold belongs to the crossings
-       run, which is not built yet.
+     - The thd_code bench at codes 0 and 7 at ss_cold and 1.08 V in the
+       crossings run (doc/crossings.rst).
    * - R6
      - One LSB plus the comparator's offset left a residual above 1 mV.
      - serious
      - Half-unit cell steered at done, unit cells of 10 um2 or more,
        comparator sigma of 3 mV or less.
-     - offset_residual row (20 samples at ss_cold and ss_hot). The dac bench
-       does not yet print the mid-scale step over the seeds.
+     - offset_residual row (20 samples at ss_cold and ss_hot), and the
+       project row dac_mid_step over the same seeds.
    * - R7
      - The noise budget left out the split tails.
      - minor
@@ -82,14 +86,14 @@ it, or says plainly that none is built yet.
      - A 4 sigma sample leaves 21 mV of headroom on the VGA mirror.
      - minor
      - The headroom rule includes that sample.
-     - The thd bench on the worst mismatch sample at ss_cold belongs to the
-       crossings run, which is not built yet.
+     - The thd bench over 20 mismatch samples at ss_cold in the crossings run
+       (doc/crossings.rst).
    * - R11
      - A planted fault on the 40-run residual row would cost 40 CPU-minutes.
      - minor
      - Circuit faults aim at the short benches.
-     - The planted faults are not built yet; the CI wall time is in the
-       README.
+     - The circuit fault vga_mirror_k1 aims at the ac bench. The CI wall
+       time is in the README.
    * - S1
      - The user owns the gain code. A trim made at code 0 leaves about
        1.8 mV input-referred at code 15.
@@ -107,3 +111,78 @@ it, or says plainly that none is built yet.
      - Project rows trim_5mv_powerup and trim_5mv_regain from the cal_5mv
        bench, which trims a 5 mV input offset from power-up and again right
        after a gain change from 0 to 15.
+   * - T1
+     - The chain gain followed the supply at about 17 dB/V (32.87 to 37.01 dB
+       from 1.08 to 1.32 V at tt), because the PMOS mirror outputs sat at
+       vdd - 0.7 V and their V_SD and r_o moved with vdd.
+     - serious
+     - Each stage's output common mode follows vdd (stage 1 from a replica of
+       its mirror diode, the VGA 0.52 V below vdd), the VGA mirror is
+       cascoded, and its array and R_L were rescaled. The supply now moves the
+       chain by -0.46 to +0.36 dB at tt.
+     - gain_max and function at every corner; tt at 1.08 and 1.32 V in the
+       crossings run.
+   * - T2
+     - Once the gain was restored the bandwidth had no margin (51 MHz at
+       ss_hot), and extraction slows stage 1's output.
+     - serious
+     - A 52 um cap_cmim across stage 1's R_S puts a zero on the VGA's output
+       pole, and the DAC's dump switches were narrowed. Peaking stays under
+       0.1 dB.
+     - bandwidth row at every corner with stage 1 extracted; the project row
+       peaking; stage1_bw in the fixed_gain_stage configuration.
+   * - T3
+     - After one trim at code 15, the output offset at code 0 reached 56 mV,
+       because the VGA's output-side offset does not scale with the gain.
+     - serious
+     - The VGA tails, fixed sinks and bias line are four times larger at the
+       same W/L. Larger mirror areas were tried and cost the bandwidth, and
+       the mirror remains the main source (design notes).
+     - trim_offset_code0 and trim_offset_code7 over 20 samples at ss_cold and
+       ss_hot.
+   * - T4
+     - The DAC's drain equaliser is a feedback amplifier with no stability
+       bench.
+     - serious
+     - Loop gain by double injection at codes 0 and 15.
+     - Project row dac_equaliser_phase_margin (dac_loop bench) at every
+       corner.
+   * - T5
+     - The bias pins needed almost the whole supply (65 mV of room at
+       ss_cold), and the benches hid it with ideal sources.
+     - serious
+     - Each pin is one diode (with 62 mV of degeneration in stage 1); the
+       cascode gates come from their own branches. Every bench feeds the
+       pins from a PMOS mirror on vdd.
+     - Project rows bias_pin_room (ac bench) and dac_bias_headroom (dac
+       bench) at every corner.
+   * - T6
+     - A gain-code change moved the DAC's line and threw the output off for
+       hundreds of ns (-318 mV at tt).
+     - serious
+     - The replica is held at code 15 and the line stays still. Each cell's
+       groups follow the gain code, and an off group sinks half from each
+       output, so the DAC's common-mode current does not move either.
+     - gain_step bench on trim code 47, project row gain_step_settling at
+       every corner.
+   * - T7
+     - The cal bench released reset on the same edge as the clock, so the
+       search time rested on that race.
+     - minor
+     - Reset is released 0.4 ns after a rising edge.
+     - cal_time row.
+   * - T8
+     - The CMFB tails carried 22.8 and 16.0 uA against the 10 uA of their
+       comments.
+     - minor
+     - Each CMFB amplifier now has its own diode, fed from a PMOS copy in its
+       stage, and the comments give the current over the corners.
+     - cmfb_fixed_phase_margin and cmfb_vga_phase_margin; the currents were
+       read from operating points at the five corners.
+   * - T9
+     - During the search the comparator kicks the VGA output by about 70 mV
+       at each decision, which the model and datasheet do not state.
+     - minor
+     - Not changed yet.
+     - None built yet: the function bench waveform is not in a datasheet, and
+       the model does not exist.

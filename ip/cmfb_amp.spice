@@ -3,7 +3,7 @@
 
 * tail, mirrored from the stage's bias output
 xmd ib ib vss vss sg13_lv_nmos w=8u l=2u ng=1
-xmt tail ib vss vss sg13_lv_nmos w=4u l=2u ng=1          ; the same 8 to 14 uA
+xmt tail ib vss vss sg13_lv_nmos w=4u l=2u ng=1          ; half the diode, 4 to 7 uA, for the loop gain
 
 * input pair, ref on the diode side
 * A high output common mode pulls ctrl down, which turns the stage's PMOS

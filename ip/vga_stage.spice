@@ -2,7 +2,7 @@
 .subckt vga_stage inp inn outp outn cmsense cmref cmctrl cmbias g0 g1 g2 g3 ib vdd vss
 
 * bias diode
-xmb ib vbn vss vss sg13_lv_nmos w=8u l=2u ng=2           ; pin at one Vgs
+xmb ib vbn vss vss sg13_lv_nmos w=16u l=4u ng=2           ; pin at one Vgs
 xrf ib vbn vss rppd w=0.5u l=100u                        ; gate filter with the tail gates
 
 * input pair
@@ -12,8 +12,8 @@ xm1n dn inn sn vss sg13_lv_nmos w=120u l=0.3u ng=15
 * split tails
 * Long and wide, because their V_DS follows stage 1's output common mode
 * from 0.19 V at ss_cold to 0.65 V at ff_hot.
-xmtp sp vbn vss vss sg13_lv_nmos w=192u l=2u ng=48       ; 24 x the diode
-xmtn sn vbn vss vss sg13_lv_nmos w=192u l=2u ng=48
+xmtp sp vbn vss vss sg13_lv_nmos w=384u l=4u ng=48       ; 24 x the diode
+xmtn sn vbn vss vss sg13_lv_nmos w=384u l=4u ng=48
 
 * degeneration array, G_u (1 + code)
 xru1 sp au1 vss rppd w=1u l=55.2u                        ; R_u/2 = 14.4k
@@ -58,9 +58,9 @@ xrsp outp cmsense vss rppd w=0.5u l=152u                 ; 10 R_L
 xrsn outn cmsense vss rppd w=0.5u l=152u
 
 * fixed sinks, cascoded
-xmfp fp vbn vss vss sg13_lv_nmos w=160u l=2u ng=40       ; 200 uA
+xmfp fp vbn vss vss sg13_lv_nmos w=320u l=4u ng=40       ; 200 uA
 xmkp outp kg fp vss sg13_lv_nmos w=40u l=0.4u ng=5
-xmfn fn vbn vss vss sg13_lv_nmos w=160u l=2u ng=40
+xmfn fn vbn vss vss sg13_lv_nmos w=320u l=4u ng=40
 xmkn outn kg fn vss sg13_lv_nmos w=40u l=0.4u ng=5
 
 * controlled sinks, driven as in stage 1
@@ -68,19 +68,19 @@ xmkn outn kg fn vss sg13_lv_nmos w=40u l=0.4u ng=5
 xrct vdd ct vss rppd w=0.5u l=9.5u                        ; 5k, sets the loop gain
 xmct cd cmctrl ct vdd sg13_lv_pmos w=24u l=1u ng=1
 xmcd cd cd vss vss sg13_lv_nmos w=4u l=2u ng=1
-xmcp outp cd vss vss sg13_lv_nmos w=32u l=2u ng=8        ; 8 x the diode, 55 to 115 uA at code 15
+xmcp outp cd vss vss sg13_lv_nmos w=32u l=2u ng=8        ; 8 x the diode
 xmcn outn cd vss vss sg13_lv_nmos w=32u l=2u ng=8
 
 * cascode gate, a 1/35 replica of the cascode 0.26 V below vdd
 xrt vdd pt vss rppd w=0.5u l=50u                         ; 26k
 xmcr vcas vcas pt vdd sg13_lv_pmos w=3.4u l=0.3u ng=1
-xmsr vcas vbn vss vss sg13_lv_nmos w=8u l=2u ng=2        ; 10 uA
+xmsr vcas vbn vss vss sg13_lv_nmos w=16u l=4u ng=2        ; 10 uA
 
 * common-mode reference, 0.54 V below vdd
 * A fixed drop below vdd keeps the cascode and the mirror in saturation at
 * every supply, and the level stays above 0.5 V for the DAC and comparator.
 xrx vdd cmref vss rppd w=0.5u l=92u                      ; 48k
-xmsx cmref vbn vss vss sg13_lv_nmos w=8u l=2u ng=2
+xmsx cmref vbn vss vss sg13_lv_nmos w=16u l=4u ng=2
 
 * cascode gate for the fixed sinks
 xrq vdd aq vss rppd w=0.5u l=50u
