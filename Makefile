@@ -16,7 +16,7 @@ test: deps rtl
 	python3 -m unittest discover -s tests -v
 
 # the main job: power-up, trim and a tone through the chain at tt
-function: deps rtl
+function: deps rtl layout
 	signoff sim signoff/tulvga.toml function --corner tt
 
 signoff: rtl layout

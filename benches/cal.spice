@@ -23,8 +23,8 @@ meas tran t_done when v(done)=0.6 rise=1
 let search_ns = (t_done - 300.6e-9)*1e9
 meas tran trim_code find code at=2600n
 
-* output offset before the trim (mid-scale code, gain 15) and after it
-meas tran before find out at=1000n
+* output offset before the trim (mid-scale code, gain 15, settled from power-up) and after it
+meas tran before find out at=1750n
 meas tran off0 avg out from=2400n to=2650n
 meas tran off7 avg out from=2950n to=3150n
 meas tran off15 avg out from=3700n to=3990n

@@ -300,3 +300,16 @@ The kit's KLayout deck has no LU.b rule. On a drawn test case it also passed
 two 0.5 um Metal1 lines 0.20 um apart over 5 um (M1.e), because it checks
 metal against its own wide part. The project's own check (make rules) reports
 both, and CI runs it on the drawn stage.
+
+Start-up time
+-------------
+Four times larger bias-line devices in the VGA put 40 pF of gate on its vbn
+filter (53k), and the cal bench's offset before trim, read at 1000 ns, came
+out at a seventh of its value. The output common mode at ss_cold was still
+rising then (0.11 V at 1000 ns, 0.52 V at 1500 ns, from a scratch rerun of
+one mismatch sample). The VGA's filter is now 5.3k, because the noise of its
+bias diode is divided by stage 1's gain. Stage 1's own filter (53k with
+12 pF) holds its outputs near 0.1 V until about 800 ns, so at ss_cold the
+chain is settled about 1.5 us after the supply ramp starts. The search's
+first trial comes 1.55 us after reset release, and the cal bench now reads
+the offset before trim at 1750 ns.

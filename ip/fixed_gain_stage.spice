@@ -6,7 +6,7 @@
 * tails and fixed sinks match and their noise current is cut by a third.
 xmb ib vbn bs vss sg13_lv_nmos w=8u l=2u ng=1            ; pin at Vgs + 62 mV, leaving the chip's source its room
 xrb bs vss vss rppd w=0.5u l=12u                         ; 6.2k, 62 mV at 10 uA
-xrf ib vbn vss rppd w=0.5u l=100u                        ; 53k with the tail gates, a 2 MHz pole on the diode's noise
+xrf ib vbn vss rppd w=0.5u l=100u                        ; 53k with 12 pF of gates, a 0.25 MHz pole on the diode's noise
 
 * input pair
 xm1p dp inp sp vss sg13_lv_nmos w=240u l=0.5u ng=24      ; gm 6.8 mS at 350 uA, gm R_S = 2.8

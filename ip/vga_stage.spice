@@ -3,7 +3,7 @@
 
 * bias diode
 xmb ib vbn vss vss sg13_lv_nmos w=16u l=4u ng=2           ; pin at one Vgs
-xrf ib vbn vss rppd w=0.5u l=100u                        ; gate filter with the tail gates
+xrf ib vbn vss rppd w=0.5u l=10u                         ; 5.3k, a 0.2 us filter with the 40 pF of gates on vbn
 
 * input pair
 xm1p dp inp sp vss sg13_lv_nmos w=120u l=0.3u ng=15      ; gm 4.8 mS at 250 uA, gm R_S = 4.3 at code 15

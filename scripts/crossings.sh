@@ -20,7 +20,7 @@ for corner in ss_bcs_hot ff_wcs_cold ff_low_hot sf fs; do
     run "$corner" ac stability dac power thd --corner "$corner"
 done
 run tt_supply ac stability thd --corner tt --at vdd=1.08,1.32
-run thd_codes thd_code --corner ss_cold --at vdd=1.08 --at gain_code=0,7
+run thd_codes thd --corner ss_cold --at gain_code=0,7
 run thd_mismatch thd --corner ss_cold --samples 20
 
 exit $status

@@ -21,6 +21,11 @@ for tool in ngspice verilator signoff; do
         exit 1
     fi
 done
+# the layout script, its own rule check and its picture need the klayout module
+if ! "${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null; then
+    echo "install_deps: neither \$PYTHON_EXE nor python3 has the klayout module" >&2
+    exit 1
+fi
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     echo "install_deps: PDK_ROOT does not hold ihp-sg13g2" >&2
     exit 1

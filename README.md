@@ -2,24 +2,27 @@
 
 tulvga is a fully differential, open-loop baseband variable-gain amplifier for
 the IHP SG13G2 receiver chip. It sits between the passive mixer and the
-baseband ADC, runs from the 1.2 V core supply, and trims its own output offset
-at power-up. Two transconductance-transimpedance (TC-TI) stages set the gain:
-a fixed stage of about 18 dB and a VGA stage whose binary-weighted
-degeneration array, set by g[3:0], gives about 3 to 18 dB. Each stage holds its
-output common mode at vcm with its own five-transistor CMFB amplifier. A 6-bit
-current-steering DAC, whose unit current tracks the VGA transconductance, a
-StrongARM comparator and a SystemVerilog successive-approximation search trim
-the offset after reset.
+baseband ADC, runs from the 1.2 V core supply (1.08 to 1.32 V, -20 to 85 C),
+and trims its own output offset at power-up. Two transconductance-
+transimpedance (TC-TI) stages set the gain: a fixed stage of about 18 dB and
+a VGA stage whose binary-weighted degeneration array, set by g[3:0], gives
+about 2 to 18 dB. Each stage holds its output common mode with its own
+five-transistor CMFB amplifier, at a level that follows the supply so that the
+PMOS mirrors keep their V_SD and the gain does not move with vdd. A 6-bit
+current-steering DAC whose cells follow the gain code, a StrongARM comparator
+and a SystemVerilog successive-approximation search trim the offset after
+reset.
 
 Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors and
-cap_cmim capacitors. The search logic is simulated with the transistors through
-ngspice's d_cosim and Verilator.
+cap_cmim capacitors. The fixed-gain stage is drawn by a klayout.db script from
+the kit's PCells and simulated extracted in every chain bench. The search logic
+is simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ```
  ib_fixed              ib_vga            ib_dac       vcm (0.7 V)
  inp/inn ─► fixed_gain_stage ── mid ──► vga_stage ────────────► outp/outn ─► ADC
   200 Ω     │cmsense  ▲cmctrl  g[3:0] ──┤cmsense ▲cmctrl   ▲          │
-            ▼         │                 ▼        │         │          ▼
+            ▼ cmref   │                 ▼ cmref  │         │          ▼
            cmfb_amp ──┘                cmfb_amp ─┘    offset_dac   strongarm_comparator ◄─ clk
                                        g[3:0], vcm ──►   ▲ code[5:0], half  │ dec   ▲ en (busy)
                                                          └── offset_search ◄┘ ◄── clk, rst_n
@@ -56,22 +59,62 @@ are listed in `signoff/pending`, which CI prints.
 
 | File | Block |
 |---|---|
-| ip/fixed_gain_stage.spice | stage 1, K = 1, 350 uA a branch |
-| ip/vga_stage.spice | VGA stage, K = 2, 235 uA a branch, gain code g[3:0] |
+| ip/fixed_gain_stage.spice | stage 1, K = 1, 350 uA a branch, drawn in layout/fixed_gain_stage.py |
+| ip/vga_stage.spice | VGA stage, K = 2 with a cascoded mirror, 250 uA a branch, gain code g[3:0] |
 | ip/cmfb_amp.spice | common-mode feedback amplifier, one a stage |
-| ip/offset_dac.spice | 6-bit offset DAC with half cell and VGA replica reference |
+| ip/offset_dac.spice | 6-bit offset DAC with half cell, a VGA replica at code 15 and code-switched cell groups |
 | ip/strongarm_comparator.spice | StrongARM latch with SR output latch |
 | ip/tulvga.spice | top level, instances only |
 | rtl/offset_search.sv | offset search logic |
 | rtl/offset_search_cosim.sv | the logic packed into one input and one output vector for d_cosim |
 
+## Pins and levels
+
 Top-level pins: inp inn outp outn vcm ib_fixed ib_vga ib_dac g0 g1 g2 g3 clk
-en dec d0 d1 d2 d3 d4 d5 half vdd vss. The bench supplies three 10 uA bias
-currents from vdd, vcm at 0.7 V and the 20 MHz clock. During the search the
-logic drives the gain pins to code 15, and it passes the user's code on once
-done is high. Supply, bias and vcm must be valid when rst_n is released,
-because the logic waits 28 clock periods for the DAC reference before its
-first trial.
+en dec d0 d1 d2 d3 d4 d5 half vdd vss. The chip supplies three 10 uA bias
+currents from PMOS sources on vdd, vcm at 0.7 V and the 20 MHz clock.
+
+| Node | Level | Range over the five corners |
+|---|---|---|
+| inp, inn (input common mode) | 0.7 V | set by the mixer |
+| vcm | 0.7 V | feeds only the DAC's reference divider |
+| stage-1 outputs (VGA input common mode) | about vdd - 0.42 V, from a replica of stage 1's mirror diode | 0.61 V (ss_cold) to 0.98 V (ff_hot) |
+| outp, outn (output common mode) | vdd - 0.52 V, within 25 mV | 0.54 V (ss) to 0.82 V (ff) |
+| ib_fixed, ib_vga, ib_dac | one diode above vss | each leaves at least 0.63 V to vdd (ss_cold), against the 0.35 V a PMOS source needs |
+
+The output common mode follows the supply on purpose: it leaves the VGA's
+mirror and cascode the same V_SD at every supply, which keeps the gain
+independent of vdd. The DAC cells and the comparator's NMOS inputs work from
+the 0.54 V of ss down to the lowest swing (0.44 V). The ADC that follows must
+accept this range.
+
+During the search the logic drives the gain pins to code 15, and it passes
+the user's code on once done is high. Supply, bias and vcm must be valid when
+rst_n is released, because the logic waits 28 clock periods for the DAC
+reference before its first trial. The search ends within 1.85 us of the
+release, so the output is not valid for that long after power-up.
+
+A change of the gain code settles like the signal path. The DAC's line does
+not move with the code: its cells' groups are switched in their drains, and
+an off group sinks from both outputs alike. With trim code 47, a step from
+code 15 to 0 settles within 10 mV in 9 to 12 ns and a step from 0 to 15 in 35
+to 44 ns over the corners (gain_step bench, project row at most 50 ns). An
+AGC loop that steps the gain sees the output valid again within 50 ns, with
+no new trim.
+
+## Layout
+
+The fixed-gain stage is drawn by layout/fixed_gain_stage.py (`make layout`,
+which writes build/layout/fixed_gain_stage.gds) from the kit's PCells: a
+cross-coupled quad input pair, interdigitated PMOS mirrors with dummies,
+matched rppd resistors with dummies, substrate ties within 15 um of every N+
+area, and every port labelled on Metal4. It measures 211.0 x 238.6 um
+(50,342 um2). `signoff run signoff/fixed_gain_stage.toml` checks its DRC with
+the kit's deck, its LVS and its extraction, and holds the stage alone to
+stage1_bw. `make rules` measures rule LU.b and the wide-metal spacing rules
+with the project's own script, because the kit's deck has no LU.b rule.
+
+![fixed-gain stage layout](doc/fixed_gain_stage_layout.png)
 
 ## Sign-off
 
@@ -82,14 +125,18 @@ each figure to its limit. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list.
 
+`make crossings` (outside CI) runs the shortest benches at the crossings of
+the specification's ranges. Its results are in doc/crossings.rst.
+
 ## Getting started
 
-On a fresh machine of the project's kind (ngspice 45, Verilator, signoff and
-the IHP SG13G2 kit under $PDK_ROOT), these two commands install the Debian
-packages that are missing, build the logic and run:
+On a fresh machine of the project's kind (ngspice 45, Verilator, KLayout with
+its Python module, signoff and the IHP SG13G2 kit under $PDK_ROOT), these two
+commands install the Debian packages that are missing, build the logic and the
+layout, and run:
 
     make function     # the main job: power-up, trim and a 5 MHz tone at tt, with its figures
-    make test         # the unit tests of the bench measurements
+    make test         # the unit tests of the bench measurements and the rule check
 
 `.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
-and prints signoff/pending. A whole CI run took 885 s (about 15 minutes) on 8 cores in a fresh clone with an empty HOME.
+the own rule check, and prints signoff/pending.
