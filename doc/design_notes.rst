@@ -290,7 +290,9 @@ the unit sigma near 2.5%, against the 1% of the residual budget. The
 residual over the same samples stays under 320 uV.
 
 The drain equaliser's loop gain is measured by double injection at a
-zero-volt source in the line, which is a short in layout. Voltage injection
+zero-volt source in the line, which is a short in layout. Its worst margin
+is 45.8 degrees at ss_cold, against the 45 degrees of its project row, so it
+has little room left. Voltage injection
 alone reads a flat 45 dB, because the amplifier drives a purely capacitive
 line from a high output resistance.
 

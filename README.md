@@ -30,30 +30,52 @@ is simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ## Results
 
-Figures from `signoff run signoff/tulvga.toml` on 2026-12-25, every one a
-schematic simulation of the transistors with the search logic co-simulated
-where it acts. Nothing is drawn or extracted yet, and no figure comes from a
-model. The specification's limits are in the last column.
+Figures from `.ci/run` on 2026-12-25 (`signoff run signoff/tulvga.toml` in a
+fresh clone with an empty HOME, SIGNOFF OPEN, 2532 s on 8 cores). Every chain
+bench simulates the fixed-gain stage extracted from its drawn layout
+(capacitance only), and the other blocks on their schematics, with the search
+logic co-simulated where it acts. signoff's own table labels these rows "on
+the schematic", because a configuration of kind models makes no distinction.
+No figure comes from a model. The specification's limits are in the last
+column, and project rows are marked.
 
-| Figure | tt | Worst corner | Limit |
-|---|---|---|---|
-| Gain at code 15 | 35.55 dB | 31.52 dB (ss_hot), 37.45 dB (ff_cold) | 34.5 to 37.5 dB |
-| Stage 1 and VGA gain at code 15 | 17.78 dB, 17.77 dB | 16.23 dB, 15.29 dB (ss_hot) | |
-| -3 dB bandwidth at code 15 | 56.5 MHz | 55.2 MHz (ff_hot) | at least 50 MHz |
-| THD, 400 mVppd, 5 MHz, 1.08 V | -44.2 dBc | -43.0 dBc (ff_hot) | at most -40 dBc |
-| Input noise at 10 MHz, 85 C | 15.7 nV/rtHz | 17.0 nV/rtHz (ss) | at most 18 nV/rtHz |
-| Supply power at code 15 | 3.49 mW | 4.10 mW (ff_hot) | at most 4.5 mW |
-| DAC range, input-referred | 13.8 mV | 12.1 mV (ff_cold) | at least 10 mV |
-| Search time after reset release | 1800 ns | 1800 ns | at most 2000 ns |
-| Offset before trim, input-referred | 0.12 mV | 2.6 mV rms, 6.3 mV largest (40 samples, ss) | reported |
-| Residual offset after trim | 117 uV | 316 uV (ss_hot, 20 samples) | at most 1000 uV |
-| Output offset at codes 0 and 7 after one trim | 1.29 mV, 4.24 mV | 56.3 mV, 26.1 mV (ss_hot samples) | at most 40 mV (project rows) |
-| Residual of a 5 mV offset, power-up and after a gain change | 181 uV, 180 uV | 181 uV, 180 uV (tt) | at most 1000 uV (project rows) |
-| CMFB phase margin, stage 1 and VGA | 94.7 deg, 86.7 deg | 89.5 deg, 76.7 deg (ff_cold) | at least 45 deg |
-| Power-up, trim and 5 MHz tone (works) | 1 | 0 at ss_cold and ss_hot | 1 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Gain at code 15 (dB) | 36.24 | 36.55 | 34.83 | 36.85 | 35.22 | 34.5 to 37.5 |
+| -3 dB bandwidth at code 15 (MHz) | 72.1 | 85.2 | 69.3 | 73.2 | 59.9 | at least 50 |
+| Peaking at code 15 (dB) | 0.001 | 0.027 | 0.000 | 0.001 | 0.001 | at most 1 (project) |
+| THD, 400 mVppd, 5 MHz, 1.08 V (dBc) | -45.4 | -49.3 | -44.9 | -45.4 | -42.1 | at most -40 |
+| Input noise at 10 MHz, 85 C (nV/rtHz) | 15.2 | 16.0 | 16.0 | 14.3 | 14.3 | at most 18 |
+| Supply power at code 15 (mW) | 3.65 | 3.01 | 3.19 | 4.15 | 4.30 | at most 4.5 |
+| DAC range, input-referred (mV) | 14.9 | 14.6 | 15.9 | 14.7 | 17.8 | at least 10 |
+| Search time after reset release (ns) | 1850 | 1850 | 1850 | 1850 | 1850 | at most 2000 |
+| Power-up, trim and 5 MHz tone (works) | 1 | 1 | 1 | 1 | 1 | 1 |
+| CMFB phase margin, stage 1 (deg) | 63.3 | 68.1 | 70.8 | 55.0 | 61.8 | at least 45 |
+| CMFB phase margin, VGA (deg) | 57.4 | 62.3 | 65.5 | 48.4 | 52.9 | at least 45 |
+| DAC equaliser phase margin (deg) | 51.2 | 45.8 | 58.2 | 46.5 | 68.9 | at least 45 (project) |
+| Settling to 10 mV after a gain step 15 to 0 or 0 to 15 (ns) | 39.2 | 35.0 | 36.9 | 38.0 | 43.5 | at most 50 (project) |
+| Bias pins' room to vdd, worst pin (V) | 0.81 | 0.63 | 0.67 | 0.96 | 1.00 | at least 0.35 (project) |
+| Residual of a 5 mV offset after power-up (uV) | 134 | 82 | 26 | 53 | 84 | at most 1000 (project) |
+| Residual of a 5 mV offset after a gain change from 0 to 15 (uV) | 135 | 82 | 25 | 53 | 84 | at most 1000 (project) |
 
-Rows that are not met yet, and every part of the specification not built yet,
-are listed in `signoff/pending`, which CI prints.
+The offset rows run over 20 fixed-seed mismatch samples at ss_cold and ss_hot,
+as the specification asks. At the other corners only the nominal circuit is
+simulated, whose offset is the systematic one.
+
+| Offset figure | tt (nominal) | ss_cold, 20 samples | ss_hot, 20 samples | Limit |
+|---|---|---|---|---|
+| Offset before trim, input-referred | 0.10 mV | 1.44 mV rms, 3.29 mV largest | 1.47 mV rms, 3.55 mV largest | reported |
+| Residual offset after trim, input-referred | 100 uV | 206 uV rms, 358 uV largest | 156 uV rms, 320 uV largest | at most 1000 uV (stretch 500) |
+| Output offset at code 0 after one trim at code 15 | | 39.3 mV largest | 33.5 mV largest | at most 40 mV (project) |
+| Output offset at code 7 after one trim at code 15 | | 19.5 mV largest | 16.1 mV largest | at most 40 mV (project) |
+| DAC step from code 31 to 32 at the output | | 21.5 mV smallest | 20.3 mV smallest | above 0 (project) |
+
+The code-0 row keeps little margin, because the VGA mirror's output-side
+offset is not scaled by the gain code (design notes). The bandwidth stretch row
+(100 MHz) is printed as unmet. The drawn stage alone (`signoff run
+signoff/fixed_gain_stage.toml`, SIGNOFF PASS) holds at least 283 MHz into the
+VGA's input at every corner, extracted. Everything not met or not built yet is
+listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -139,4 +161,7 @@ layout, and run:
     make test         # the unit tests of the bench measurements and the rule check
 
 `.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
-the own rule check, and prints signoff/pending.
+the own rule check, and prints signoff/pending. A whole CI run took 2532 s
+(about 42 minutes, over the 30 minutes aimed at) on 8 cores in a fresh clone
+with an empty HOME. Most of it is the 45 calibration runs with the logic
+co-simulated, at about 3 minutes each.
