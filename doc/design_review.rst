@@ -86,8 +86,9 @@ built yet.
      - A 4 sigma sample leaves 21 mV of headroom on the VGA mirror.
      - minor
      - The headroom rule includes that sample.
-     - The thd bench over 20 mismatch samples at ss_cold in the crossings run
-       (doc/crossings.rst).
+     - The thd bench over 20 mismatch samples at ss_cold in the crossings
+       run (doc/crossings.rst), untrimmed. A run that trims each sample first
+       is not built yet.
    * - R11
      - A planted fault on the 40-run residual row would cost 40 CPU-minutes.
      - minor
