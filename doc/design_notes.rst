@@ -205,8 +205,10 @@ tails, their diode and every device on that line are now L = 2 um.
 The figures, from scratch runs of the chain on the schematic at each
 setting moved alone from tt: supply -0.46 / +0.36 dB (stage 1's pair),
 temperature -0.95 / +0.52 dB, resistor corner -0.16 / +0.01 dB, MOS corner
-+0.37 / -0.48 dB. Over the five corners the chain, with stage 1 extracted,
-gives 34.92 to 36.88 dB (sign-off run in the README).
++0.37 / -0.48 dB. The final design, with stage 1 extracted, gives 34.83 to
+36.85 dB over the five corners (sign-off run in the README), and 35.66 and
+36.67 dB at tt with 1.08 and 1.32 V (crossings run). At the crossing ff,
+1.08 V, 85 C it gives 33.92 dB, under the floor, which is listed as pending.
 
 Bandwidth with the gain restored
 --------------------------------

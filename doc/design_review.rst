@@ -120,7 +120,7 @@ built yet.
      - Each stage's output common mode follows vdd (stage 1 from a replica of
        its mirror diode, the VGA 0.52 V below vdd), the VGA mirror is
        cascoded, and its array and R_L were rescaled. The supply now moves the
-       chain by -0.46 to +0.36 dB at tt.
+       chain by -0.58 and +0.43 dB at tt (crossings run, stage 1 extracted).
      - gain_max and function at every corner; tt at 1.08 and 1.32 V in the
        crossings run.
    * - T2
