@@ -76,7 +76,7 @@ xrt vdd pt vss rppd w=0.5u l=50u                         ; 26k
 xmcr vcas vcas pt vdd sg13_lv_pmos w=3.4u l=0.3u ng=1
 xmsr vcas vbn vss vss sg13_lv_nmos w=16u l=4u ng=2        ; 10 uA
 
-* common-mode reference, 0.54 V below vdd
+* common-mode reference, 0.49 to 0.54 V below vdd over the corners
 * A fixed drop below vdd keeps the cascode and the mirror in saturation at
 * every supply, and the level stays above 0.5 V for the DAC and comparator.
 xrx vdd cmref vss rppd w=0.5u l=92u                      ; 48k

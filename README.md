@@ -101,7 +101,7 @@ currents from PMOS sources on vdd, vcm at 0.7 V and the 20 MHz clock.
 | inp, inn (input common mode) | 0.7 V | set by the mixer |
 | vcm | 0.7 V | feeds only the DAC's reference divider |
 | stage-1 outputs (VGA input common mode) | about vdd - 0.42 V, from a replica of stage 1's mirror diode | 0.61 V (ss_cold) to 0.98 V (ff_hot) |
-| outp, outn (output common mode) | vdd - 0.52 V, within 25 mV | 0.54 V (ss) to 0.82 V (ff) |
+| outp, outn (output common mode) | vdd - 0.52 V, within 35 mV | 0.54 V (ss) to 0.83 V (ff) |
 | ib_fixed, ib_vga, ib_dac | one diode above vss | each leaves at least 0.63 V to vdd (ss_cold), against the 0.35 V a PMOS source needs |
 
 The output common mode follows the supply on purpose: it leaves the VGA's
