@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl test function signoff rules layout-png crossings pending ci clean
+.PHONY: all deps rtl layout test function signoff rules layout-png crossings pending ci clean
 
 all: rtl
 
@@ -11,6 +11,18 @@ deps:
 
 rtl:
 	$(MAKE) -C rtl
+
+# fixed-gain stage layout, from the kit's PCells
+PYTHON_EXE ?= $(shell python3 -c 'import klayout.db' 2>/dev/null && echo python3)
+SG13G2_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@mkdir -p build/layout
+	@if [ -n "$(PYTHON_EXE)" ]; then \
+		$(PYTHON_EXE) layout/fixed_gain_stage.py; \
+	else \
+		KLAYOUT_PATH=$(SG13G2_KLAYOUT) klayout -zz -n sg13g2 -r layout/fixed_gain_stage.py; \
+	fi
 
 test: deps rtl
 	python3 -m unittest discover -s tests -v
@@ -46,16 +58,3 @@ ci:
 clean:
 	$(MAKE) -C rtl clean
 	rm -rf build
-
-# fixed-gain stage layout, from the kit's PCells
-PYTHON_EXE ?= $(shell python3 -c 'import klayout.db' 2>/dev/null && echo python3)
-SG13G2_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-
-.PHONY: layout
-layout:
-	@mkdir -p build/layout
-	@if [ -n "$(PYTHON_EXE)" ]; then \
-		$(PYTHON_EXE) layout/fixed_gain_stage.py; \
-	else \
-		KLAYOUT_PATH=$(SG13G2_KLAYOUT) klayout -zz -n sg13g2 -r layout/fixed_gain_stage.py; \
-	fi

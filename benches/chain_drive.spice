@@ -14,11 +14,12 @@ esn sn cmi d 0 -0.5
 rsp sp inp 200
 rsn sn inn 200
 
-* gain code 15, DAC at mid-scale
-vg0 g0 0 {vdd}
-vg1 g1 0 {vdd}
-vg2 g2 0 {vdd}
-vg3 g3 0 {vdd}
+* gain code gain_code (15 unless set), DAC at mid-scale
+.param gain_code=15
+vg0 g0 0 {vdd*(gain_code - 2*floor(gain_code/2))}
+vg1 g1 0 {vdd*(floor(gain_code/2) - 2*floor(gain_code/4))}
+vg2 g2 0 {vdd*(floor(gain_code/4) - 2*floor(gain_code/8))}
+vg3 g3 0 {vdd*floor(gain_code/8)}
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0

@@ -1,33 +1,12 @@
-* tulvga thd: 400 mVppd output at 5 MHz, at gain code gain_code (maximum gain unless set)
+* tulvga thd: 400 mVppd output at 5 MHz, at gain code 15 unless gain_code is set
 .include "$ROOT/benches/chain_fixture.spice"
 
 .param amplitude=1m
-.param gain_code=15
 vd d 0 dc 0 ac 1 sin(0 {amplitude} 5e6)
 vclk clk 0 {vdd}
 ven en 0 0
 
-* the code as a node voltage, so the control section can read it
-vcode code 0 {gain_code}
-
 .control
-* ngspice's reset restores altered sources, so the code is set again after each
-op
-let code = v(code)
-let supply = v(vdd)
-let level0 = (code - 2*floor(code/2))*supply
-let level1 = (floor(code/2) - 2*floor(code/4))*supply
-let level2 = (floor(code/4) - 2*floor(code/8))*supply
-let level3 = floor(code/8)*supply
-set level0 = $&level0
-set level1 = $&level1
-set level2 = $&level2
-set level3 = $&level3
-alter vg0 dc = $level0
-alter vg1 dc = $level1
-alter vg2 dc = $level2
-alter vg3 dc = $level3
-
 * input amplitude for 0.2 V peak differential at the output
 op
 ac lin 1 5e6 5e6
@@ -36,10 +15,6 @@ let amplitude_in = 0.2/gain_5mhz
 set amplitude_in = $&amplitude_in
 alterparam amplitude = $amplitude_in
 reset
-alter vg0 dc = $level0
-alter vg1 dc = $level1
-alter vg2 dc = $level2
-alter vg3 dc = $level3
 
 * a second run corrects the amplitude for the chain's compression
 repeat 2
@@ -52,15 +27,10 @@ repeat 2
   set amplitude_in = $&amplitude_in
   alterparam amplitude = $amplitude_in
   reset
-  alter vg0 dc = $level0
-  alter vg1 dc = $level1
-  alter vg2 dc = $level2
-  alter vg3 dc = $level3
 end
-let gain_code_out = v(code)[0]
 let out_cm_mv = 1000*(mean(v(outp)) + mean(v(outn)))/2
 let vg3_level = v(g3)[0]
-print gain_code_out vg3_level out_vppd_mv out_cm_mv
+print vg3_level out_vppd_mv out_cm_mv
 wrdata thd_wave.txt out
 .endc
 .end
