@@ -163,5 +163,6 @@ layout, and run:
 `.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
 the own rule check, and prints signoff/pending. A whole CI run took 2532 s
 (about 42 minutes, over the 30 minutes aimed at) on 8 cores in a fresh clone
-with an empty HOME. Most of it is the 45 calibration runs with the logic
+with an empty HOME. A second run, after the thd bench took its gain code from
+the chain drive, gave the same figures in 3111 s. Most of it is the 45 calibration runs with the logic
 co-simulated, at about 3 minutes each.
