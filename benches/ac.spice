@@ -38,5 +38,24 @@ let bw_mhz = bw/1e6
 meas ac chain_max max chain
 let peaking_db = db(chain_max/gain_lin)
 print gain_db bw_mhz stage1_db stage2_db peaking_db
+wrdata response_code15.txt chain
+
+* codes 7 and 0, for the datasheet's curves
+alter vg3 dc = 0
+ac dec 50 1e5 2e9
+let chain = mag(v(outp)-v(outn))
+meas ac code7_lin find chain at=1e6
+let gain_code7_db = db(code7_lin)
+print gain_code7_db
+wrdata response_code7.txt chain
+alter vg0 dc = 0
+alter vg1 dc = 0
+alter vg2 dc = 0
+ac dec 50 1e5 2e9
+let chain = mag(v(outp)-v(outn))
+meas ac code0_lin find chain at=1e6
+let gain_code0_db = db(code0_lin)
+print gain_code0_db
+wrdata response_code0.txt chain
 .endc
 .end

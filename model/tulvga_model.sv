@@ -64,24 +64,21 @@ module tulvga_model #(
     real decision_noise_v;
     integer noise_seed;
 
-    // defaults: typical corner
+    // defaults: the model bench at tt, stage 1 extracted, the rest schematic
     initial begin
-        for (int code = 0; code < 16; code++) begin
-            gain_db[code] = 35.9 + 20.0 * $log10((code + 1) / 16.0);
-            pole_mhz[code] = 70.0;
-            dac_scale[code] = 1.0;
-        end
-        gain_settle_ns = 5.0;
-        out_cm_drop_v = 0.52;
+        gain_db = '{19.90, 23.03, 25.27, 27.02, 28.41, 29.61, 30.64, 31.55, 32.33, 33.05, 33.70, 34.30, 34.83, 35.34, 35.80, 36.24};
+        pole_mhz = '{110.9, 83.0, 76.1, 73.2, 72.0, 71.3, 70.9, 70.8, 71.2, 71.2, 71.3, 71.4, 71.5, 71.7, 71.8, 72.1};
+        gain_settle_ns = 3.89;
+        out_cm_drop_v = 0.518;
         input_offset_v = 0.0;
         output_offset_v = 0.0;
-        dac_zero_ua = -63.0;
-        for (int bit_index = 0; bit_index < 6; bit_index++)
-            dac_bit_ua[bit_index] = 2.0 * (2.0 ** bit_index);
-        dac_half_ua = 1.0;
-        load_ohm = 8000.0;
+        dac_zero_ua = -174.24;
+        dac_bit_ua = '{5.50, 10.90, 21.83, 43.75, 87.69, 175.39};
+        dac_half_ua = 3.42;
+        dac_scale = '{0.170, 0.226, 0.282, 0.337, 0.393, 0.449, 0.504, 0.560, 0.615, 0.670, 0.725, 0.780, 0.835, 0.890, 0.945, 1.000};
+        load_ohm = 5619;
         comparator_offset_v = 0.0;
-        comparator_delay_ns = 0.3;
+        comparator_delay_ns = 4.17;
         decision_noise_v = 0.0;
         noise_seed = 1;
         load_parameters();
