@@ -135,6 +135,36 @@ class Comparator(unittest.TestCase):
             measure.comparator_figures(*comparator_record(-8.0e-3, 3.0), 1.2, 200.0)
 
 
+class Kick(unittest.TestCase):
+    def record(self, decay_ns, side="p"):
+        """A 60 mV kick on one input at each falling edge, decaying with decay_ns."""
+        times = [0.05 * k for k in range(20001)]
+        clock, kick_p, kick_n = [], [], []
+        for time in times:
+            phase = (time - 25.0) % 50.0
+            clock.append(0.0 if time >= 25.0 and phase < 25.0 else 1.2)
+            kick = 0.06 * math.exp(-phase / decay_ns) if time >= 25.0 else 0.0
+            kick_p.append(kick if side == "p" else 0.0)
+            kick_n.append(kick if side == "n" else 0.0)
+        return times, clock, kick_p, kick_n
+
+    def test_settled_kick(self):
+        peak, residue = measure.kick_figures(*self.record(1.0), 1.2)
+        self.assertAlmostEqual(peak, 0.06, delta=0.001)
+        self.assertLess(residue, 1e-6)
+
+    def test_slow_kick_on_either_side(self):
+        # 50 ns after the edge a 10 ns decay leaves 60 mV x exp(-5), on outp or outn
+        for side in "pn":
+            peak, residue = measure.kick_figures(*self.record(10.0, side), 1.2)
+            self.assertAlmostEqual(residue * 1e3, 60.0 * math.exp(-5.0), delta=0.02)
+
+    def test_no_clock_fails(self):
+        times, clock, kick_p, kick_n = self.record(1.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.kick_figures(times, [1.2] * len(times), kick_p, kick_n, 1.2)
+
+
 class ModelFigures(unittest.TestCase):
     """The model testbench on parameter files with known answers."""
 

@@ -27,6 +27,8 @@ cdec dec 0 5f
 .control
 tran 0.05n 2750n
 let sensed = v(inp)-v(inn)
-wrdata comparator.txt v(clk) v(dec) sensed
+let kick_p = v(inp)-v(sp)
+let kick_n = v(inn)-v(sn)
+wrdata comparator.txt v(clk) v(dec) sensed kick_p kick_n
 .endc
 .end

@@ -132,3 +132,15 @@ def comparator_figures(times, clock, decision, sensed, supply, ramp_from):
             threshold = (at(sensed, previous) + at(sensed, fall)) / 2.0
             return -threshold, rise - first_one
     raise MeasureError("the decisions never turned to 1 on the ramp")
+
+
+def kick_figures(times, clock, kick_p, kick_n, supply):
+    """Largest kick on either input, and the largest differential kick left
+    at the falling clock edges that follow the first decision."""
+    half = supply / 2.0
+    falls = [index for index in range(1, len(times)) if clock[index - 1] >= half > clock[index]]
+    if len(falls) < 3:
+        raise MeasureError("too few clock edges")
+    peak = max(max(abs(value) for value in kick_p), max(abs(value) for value in kick_n))
+    residue = max(abs(kick_p[index - 1] - kick_n[index - 1]) for index in falls[1:])
+    return peak, residue

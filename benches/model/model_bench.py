@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, columns, comparator_figures, corner_frequency,  # noqa: E402
-                     printed, response, settling_time_constant, value_at)
+                     kick_figures, printed, response, settling_time_constant, value_at)
 
 TONE_HZ = 1e6
 ROOT = os.getcwd()
@@ -101,10 +101,13 @@ def main():
 
     # comparator alone
     spice("comparator.spice", work, fields)
-    rows = columns(os.path.join(work, "comparator.txt"), 6)
-    offset, delay = comparator_figures([row[0] * 1e9 for row in rows], [row[1] for row in rows],
-                                       [row[3] for row in rows], [row[5] for row in rows],
+    rows = columns(os.path.join(work, "comparator.txt"), 10)
+    times = [row[0] * 1e9 for row in rows]
+    clock = [row[1] for row in rows]
+    offset, delay = comparator_figures(times, clock, [row[3] for row in rows], [row[5] for row in rows],
                                        supply, 200.0)
+    kick, residue = kick_figures(times, clock, [row[7] for row in rows], [row[9] for row in rows],
+                                 supply)
     parameters["comparator_offset_v"] = offset
     parameters["comparator_delay_ns"] = delay
 
@@ -135,6 +138,11 @@ def main():
     print(f"comparator_offset_uv = {1e6 * offset:.6g}")
     print(f"comparator_delay_ns = {delay:.6g}")
     print(f"gain_settle_ns = {parameters['gain_settle_ns']:.6g}")
+
+    # The kick is referred to the chain's input at code 15, as the offset is.
+    gain = 10.0 ** (parameters["gain_db_15"] / 20.0)
+    print(f"kick_mv = {1e3 * kick:.6g}")
+    print(f"kick_residue_uv = {1e6 * residue / gain:.6g}")
 
 
 if __name__ == "__main__":
