@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl layout test function signoff rules layout-png crossings pending ci clean
+.PHONY: all deps rtl layout test function signoff rules layout-png crossings flow pending ci clean
 
 all: rtl
 
@@ -47,6 +47,10 @@ layout-png: layout
 # crossings of the specification's ranges, outside CI; results in doc/crossings.rst
 crossings: rtl layout
 	scripts/crossings.sh
+
+# calibration logic through the stock OpenROAD flow
+flow:
+	flow/run.sh
 
 pending:
 	@echo "signoff/pending:"
