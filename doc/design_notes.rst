@@ -317,3 +317,53 @@ bias diode is divided by stage 1's gain. Stage 1's own filter (53k with
 chain is settled about 1.5 us after the supply ramp starts. The search's
 first trial comes 1.55 us after reset release, and the cal bench now reads
 the offset before trim at 1750 ns.
+
+Calibration logic flow
+----------------------
+The calibration logic (rtl/offset_search.sv) goes through the stock
+OpenROAD flow scripts on ihp-sg13g2, from the SystemVerilog to a routed GDS.
+``make flow`` runs flow/run.sh, which builds in build/flow (or in the folder
+signoff gives the flow bench) and then times the routed block in an openroad
+session of its own. That session loads the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty of the kit's standard cells together, the SPEF that
+the flow extracts and the SDC with its 5% early and late derates, and takes
+the worse of the two corners. The violation figure is the route DRC count
+plus the nets that check_antennas finds on the final database.
+
+The clock is clk at 20 MHz. Every port has a budget of 20% of the period
+except dec, which arrives between 50% and 60% because the comparator decides
+in the low phase. The budgets count from the mean clock arrival at the
+registers, so the flow reads the SDC again once the tree is built and repairs
+timing after that (POST_CTS_TCL). Note that gain_in reaches gain through a
+multiplexer alone, so that path spends both port budgets.
+
+The run on this machine gave:
+
+==============================  ========================================
+Figure                          Result
+==============================  ========================================
+cells after synthesis           86, of which 21 flip-flops
+cells after routing             114 and 658 fill cells
+cell area after routing         1916 um2, 19% of the core
+core and die                    100.32 x 102.06 um in 140.64 x 147.42 um
+setup slack, slow and fast      19.124 ns and 19.657 ns
+hold slack, slow and fast       0.283 ns and 0.110 ns
+route DRC and antenna faults    0 and 0
+wall time of the flow           61 to 67 s on 3 threads
+==============================  ========================================
+
+The worst setup path runs from dec into the code register at the slow
+corner. The worst hold check is the removal of rst_n at the synchroniser's
+first stage at the fast corner, because rst_n's early budget is zero. Yosys
+found no latch and no unread input. The kit's KLayout DRC and LVS were not
+run on the flow's GDS.
+
+We met three problems on the way. The first floorplan asked for a core from
+(20, 20) to (120, 120) um. The flow snapped it to the site grid, to (20.16,
+22.68) and (120.00, 117.18), which left 99.84 by 94.50 um, less than the
+100 um the power ring needs. The core's corners now lie on the grid. In
+OpenROAD 26Q2, report_worst_slack takes no corner, so the timing script reads
+``report_checks -scenes`` in its slack-only form at each corner and keeps the
+worst path group. The detailed router leaves its DRC report empty when the
+route is clean, so the figure reader counts an empty report as zero and fails
+on a missing one.
