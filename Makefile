@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl layout test function signoff rules layout-png crossings flow pending ci clean
+.PHONY: all deps rtl layout test function signoff rules layout-png crossings flow datasheet pending ci clean
 
 all: rtl
 
@@ -51,6 +51,12 @@ crossings: rtl layout
 # calibration logic through the stock OpenROAD flow
 flow:
 	flow/run.sh
+
+# the datasheet's tables, the README's results and the curves, from the last
+# make signoff; RUN names that run in the files it writes
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN='the run, in words'" >&2; exit 1; }
+	python3 scripts/datasheet.py --label "$(RUN)"
 
 pending:
 	@echo "signoff/pending:"

@@ -367,3 +367,59 @@ OpenROAD 26Q2, report_worst_slack takes no corner, so the timing script reads
 worst path group. The detailed router leaves its DRC report empty when the
 route is clean, so the figure reader counts an empty report as zero and fails
 on a missing one.
+
+Chip-level model
+----------------
+model/tulvga_model.sv holds one gain and one pole per gain code, the DAC as
+a differential current per bit through the VGA's load, and the comparator as
+a sign test with an offset and a delay. The model bench (benches/model) takes
+every number from block decks at the corner it runs: the fixed-gain stage
+loaded by the VGA, the VGA at each of the 16 codes loaded by the DAC,
+comparator and ADC, the VGA alone through a gain step, the DAC alone with its
+outputs held at the VGA's output common mode, and the comparator alone
+driven through the VGA's load resistance. The gain per code is the product of
+the two stages' responses at 1 MHz, and the pole is the -3 dB point of that
+product. The bench then runs the model in Icarus and the transistor chain at
+code 15 at the same corner.
+
+``signoff sim signoff/tulvga.toml model`` at each corner gave, model against
+chain at code 15 (stage 1 extracted, the rest schematic):
+
+=========  ===========  ===========  ==========  ========  ==========  ============
+Corner     code 15 (dB) chain (dB)   code 0 (dB) BW (MHz)  step (uV)   DNL (LSB)
+=========  ===========  ===========  ==========  ========  ==========  ============
+tt         36.237       36.238       19.90       72.1      474.6       0.044
+ss_cold    36.552       36.553       21.88       85.2      468.4       0.077
+ss_hot     34.832       34.833       19.09       69.3      505.4       0.059
+ff_cold    36.850       36.851       19.94       73.2      467.7       0.032
+ff_hot     35.215       35.216       17.53       59.9      558.6       0.026
+=========  ===========  ===========  ==========  ========  ==========  ============
+
+The gain error stays near 0.001 dB, because the chain is the two stages'
+responses multiplied and the blocks see the same loads in both. The model's
+bandwidths agree with the ac bench's to 0.1 MHz. The limits of the project's
+model rows come from the design: code 15 has the specification's window, code
+7 and code 0 have 2.5 dB or more beyond the corner spread above, the DAC step
+lies between the 317 uV that the 10 mV range needs and the 650 uV whose half
+fits the residual budget, and the worst step must stay within half an LSB of
+the mean so that the search stays monotonic.
+
+The planted fault dac_bit4_as_bit3 copies the DAC's c3 cell into c4 with only
+the names changed. At tt the model's DNL went from 0.044 to 9.28 LSB (the step
+from code 31 to 32 is nine LSBs), and its mean step from 474.6 to 415.5 uV.
+
+The first bench failed three times on ngspice's plots. Each op or ac starts a
+new plot, and a vector made in an earlier one is not found (an RHS invalid
+error), so the load-resistance and DAC decks now echo each figure as soon as
+it is found and carry values across analyses in control variables. The
+noise deck names the second noise analysis's spectrum plot, noise2, because
+its integrated plot comes last.
+
+The half cell moves the DAC by 0.62 of an LSB rather than 0.5 (3.42 against
+5.50 uA at tt). Its groups are twice as long as the unit's, and the longer
+device carries a little more than half the current at the same gate voltage.
+The residual row holds with it, and the model carries the measured weight.
+
+The comparator's kick, the T9 finding, is measured on the comparator deck:
+about 76 mV peak on one input at ss_hot, decayed to 0.09 uV input-referred by
+the next decision. The comparator_kick_residue row holds it at 50 uV or less.

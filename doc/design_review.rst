@@ -93,8 +93,9 @@ built yet.
      - A planted fault on the 40-run residual row would cost 40 CPU-minutes.
      - minor
      - Circuit faults aim at the short benches.
-     - The circuit fault vga_mirror_k1 aims at the ac bench. The CI wall
-       time is in the README.
+     - The circuit fault vga_mirror_k1 aims at the ac bench, and
+       dac_bit4_as_bit3 at the model bench (about 2 minutes a corner). The
+       CI wall time is in the README.
    * - S1
      - The user owns the gain code. A trim made at code 0 leaves about
        1.8 mV input-referred at code 15.
@@ -184,6 +185,9 @@ built yet.
      - During the search the comparator kicks the VGA output by about 70 mV
        at each decision, which the model and datasheet do not state.
      - minor
-     - Not changed yet.
-     - None built yet: the function bench waveform is not in a datasheet, and
-       the model does not exist.
+     - Bounded and stated. Driven through the VGA's load resistance and the
+       ADC's 200 fF, the kick peaks near 76 mV on one input and has decayed
+       to under 1 uV, input-referred, by the next decision. The datasheet
+       states it. The model leaves the kick out of its outputs.
+     - Project row comparator_kick_residue (at most 50 uV) from the model
+       bench's comparator deck at every corner.

@@ -14,8 +14,13 @@ if [ -n "$missing" ]; then
     $sudo apt-get install -y -qq --no-install-recommends $missing
 fi
 
-# ngspice 45 (with vlnggen), Verilator and signoff come with the machine
-for tool in ngspice verilator signoff; do
+# the datasheet's plots
+if ! python3 -c 'import matplotlib' 2>/dev/null; then
+    python3 -m pip install --quiet matplotlib
+fi
+
+# ngspice 45 (with vlnggen), Verilator, Icarus, the OpenROAD flow and signoff come with the machine
+for tool in ngspice verilator iverilog vvp yosys openroad signoff; do
     if ! command -v "$tool" >/dev/null; then
         echo "install_deps: $tool is not on PATH" >&2
         exit 1
@@ -28,5 +33,9 @@ if ! "${PYTHON_EXE:-python3}" -c 'import klayout.db' 2>/dev/null; then
 fi
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     echo "install_deps: PDK_ROOT does not hold ihp-sg13g2" >&2
+    exit 1
+fi
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ]; then
+    echo "install_deps: FLOW_HOME does not hold the OpenROAD flow scripts" >&2
     exit 1
 fi
