@@ -30,52 +30,21 @@ is simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ## Results
 
-Figures from `.ci/run` on 2026-12-25 (`signoff run signoff/tulvga.toml` in a
-fresh clone with an empty HOME, SIGNOFF OPEN, 2532 s on 8 cores). Every chain
-bench simulates the fixed-gain stage extracted from its drawn layout
-(capacitance only), and the other blocks on their schematics, with the search
-logic co-simulated where it acts. signoff's own table labels these rows "on
-the schematic", because a configuration of kind models makes no distinction.
-No figure comes from a model. The specification's limits are in the last
-column, and project rows are marked.
+The datasheet, doc/datasheet.rst, gives every figure at each corner with its
+worst, typical and best value and what was simulated, the pins and their
+levels, the start-up sequence and the main curves. The table below comes from
+the same sign-off run. Chain figures are simulated with the fixed-gain stage
+extracted from its drawn layout (capacitance only) and the other blocks on
+their schematics. signoff's own table labels these rows "on the schematic",
+because a configuration of kind models makes no distinction. Model rows come
+from the real-number model, and rows with mismatch give the worst of 20
+fixed-seed samples at ss_cold and ss_hot.
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
-|---|---|---|---|---|---|---|
-| Gain at code 15 (dB) | 36.24 | 36.55 | 34.83 | 36.85 | 35.22 | 34.5 to 37.5 |
-| -3 dB bandwidth at code 15 (MHz) | 72.1 | 85.2 | 69.3 | 73.2 | 59.9 | at least 50 |
-| Peaking at code 15 (dB) | 0.001 | 0.027 | 0.000 | 0.001 | 0.001 | at most 1 (project) |
-| THD, 400 mVppd, 5 MHz, 1.08 V (dBc) | -45.4 | -49.3 | -44.9 | -45.4 | -42.1 | at most -40 |
-| Input noise at 10 MHz, 85 C (nV/rtHz) | 15.2 | 16.0 | 16.0 | 14.3 | 14.3 | at most 18 |
-| Supply power at code 15 (mW) | 3.65 | 3.01 | 3.19 | 4.15 | 4.30 | at most 4.5 |
-| DAC range, input-referred (mV) | 14.9 | 14.6 | 15.9 | 14.7 | 17.8 | at least 10 |
-| Search time after reset release (ns) | 1850 | 1850 | 1850 | 1850 | 1850 | at most 2000 |
-| Power-up, trim and 5 MHz tone (works) | 1 | 1 | 1 | 1 | 1 | 1 |
-| CMFB phase margin, stage 1 (deg) | 63.3 | 68.1 | 70.8 | 55.0 | 61.8 | at least 45 |
-| CMFB phase margin, VGA (deg) | 57.4 | 62.3 | 65.5 | 48.4 | 52.9 | at least 45 |
-| DAC equaliser phase margin (deg) | 51.2 | 45.8 | 58.2 | 46.5 | 68.9 | at least 45 (project) |
-| Settling to 10 mV after a gain step 15 to 0 or 0 to 15 (ns) | 39.2 | 35.0 | 36.9 | 38.0 | 43.5 | at most 50 (project) |
-| Bias pins' room to vdd, worst pin (V) | 0.81 | 0.63 | 0.67 | 0.96 | 1.00 | at least 0.35 (project) |
-| Residual of a 5 mV offset after power-up (uV) | 134 | 82 | 26 | 53 | 84 | at most 1000 (project) |
-| Residual of a 5 mV offset after a gain change from 0 to 15 (uV) | 135 | 82 | 25 | 53 | 84 | at most 1000 (project) |
+<!-- results: written by scripts/datasheet.py -->
+<!-- end of results -->
 
-The offset rows run over 20 fixed-seed mismatch samples at ss_cold and ss_hot,
-as the specification asks. At the other corners only the nominal circuit is
-simulated, whose offset is the systematic one.
-
-| Offset figure | tt (nominal) | ss_cold, 20 samples | ss_hot, 20 samples | Limit |
-|---|---|---|---|---|
-| Offset before trim, input-referred | 0.10 mV | 1.44 mV rms, 3.29 mV largest | 1.47 mV rms, 3.55 mV largest | reported |
-| Residual offset after trim, input-referred | 100 uV | 206 uV rms, 358 uV largest | 156 uV rms, 320 uV largest | at most 1000 uV (stretch 500) |
-| Output offset at code 0 after one trim at code 15 | | 39.3 mV largest | 33.5 mV largest | at most 40 mV (project) |
-| Output offset at code 7 after one trim at code 15 | | 19.5 mV largest | 16.1 mV largest | at most 40 mV (project) |
-| DAC step from code 31 to 32 at the output | | 21.5 mV smallest | 20.3 mV smallest | above 0 (project) |
-
-The code-0 row keeps little margin, because the VGA mirror's output-side
-offset is not scaled by the gain code (design notes). The bandwidth stretch row
-(100 MHz) is printed as unmet. The drawn stage alone (`signoff run
-signoff/fixed_gain_stage.toml`, SIGNOFF PASS) holds at least 283 MHz into the
-VGA's input at every corner, extracted. Everything not met or not built yet is
-listed in `signoff/pending`, which CI prints.
+The bandwidth stretch row (100 MHz) is printed as unmet. Everything not met or
+not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -89,32 +58,22 @@ listed in `signoff/pending`, which CI prints.
 | ip/tulvga.spice | top level, instances only |
 | rtl/offset_search.sv | offset search logic |
 | rtl/offset_search_cosim.sv | the logic packed into one input and one output vector for d_cosim |
+| model/tulvga_model.sv | real-number model of the chain for chip simulation, with the IP's pins |
+| flow/ | offset_search through the kit's stock OpenROAD flow (`make flow`) |
+
+The benches are plain ngspice decks in benches/. The model bench in
+benches/model simulates the blocks at one corner, writes the model's
+parameters, runs the model in Icarus and compares it with the transistor
+chain.
 
 ## Pins and levels
 
-Top-level pins: inp inn outp outn vcm ib_fixed ib_vga ib_dac g0 g1 g2 g3 clk
-en dec d0 d1 d2 d3 d4 d5 half vdd vss. The chip supplies three 10 uA bias
-currents from PMOS sources on vdd, vcm at 0.7 V and the 20 MHz clock.
-
-| Node | Level | Range over the five corners |
-|---|---|---|
-| inp, inn (input common mode) | 0.7 V | set by the mixer |
-| vcm | 0.7 V | feeds only the DAC's reference divider |
-| stage-1 outputs (VGA input common mode) | about vdd - 0.42 V, from a replica of stage 1's mirror diode | 0.61 V (ss_cold) to 0.98 V (ff_hot) |
-| outp, outn (output common mode) | vdd - 0.52 V, within 35 mV | 0.54 V (ss) to 0.83 V (ff) |
-| ib_fixed, ib_vga, ib_dac | one diode above vss | each leaves at least 0.63 V to vdd (ss_cold), against the 0.35 V a PMOS source needs |
-
-The output common mode follows the supply on purpose: it leaves the VGA's
-mirror and cascode the same V_SD at every supply, which keeps the gain
-independent of vdd. The DAC cells and the comparator's NMOS inputs work from
-the 0.54 V of ss down to the lowest swing (0.44 V). The ADC that follows must
-accept this range.
-
-During the search the logic drives the gain pins to code 15, and it passes
-the user's code on once done is high. Supply, bias and vcm must be valid when
-rst_n is released, because the logic waits 28 clock periods for the DAC
-reference before its first trial. The search ends within 1.85 us of the
-release, so the output is not valid for that long after power-up.
+The pins, their levels and the start-up sequence are in the datasheet. In
+short: the chip supplies three 10 uA bias currents from PMOS sources on vdd,
+vcm at 0.7 V and the 20 MHz clock, and the output common mode sits 0.52 V
+below vdd so that the gain does not move with the supply. During the search
+the logic drives the gain pins to code 15, and it passes the user's code on
+once done is high. Supply, bias and vcm must be valid when rst_n is released.
 
 A change of the gain code settles like the signal path. The DAC's line does
 not move with the code: its cells' groups are switched in their drains, and
@@ -158,7 +117,12 @@ commands install the Debian packages that are missing, build the logic and the
 layout, and run:
 
     make function     # the main job: power-up, trim and a 5 MHz tone at tt, with its figures
-    make test         # the unit tests of the bench measurements and the rule check
+    make test         # the unit tests of the bench measurements, the model bench and the rule check
+
+Other targets: `make flow` (the logic through OpenROAD), `make logic` (its
+testbench and reset test), `make crossings`, and `make datasheet RUN='...'`,
+which writes the datasheet's tables, this README's results and the curves in
+doc/plots from the last `make signoff`.
 
 `.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
 the own rule check, and prints signoff/pending. A whole CI run took 2532 s
