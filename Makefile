@@ -2,7 +2,7 @@
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl layout test function signoff rules layout-png crossings pending ci clean
+.PHONY: all deps rtl layout test function logic signoff rules layout-png crossings pending ci clean
 
 all: rtl
 
@@ -30,6 +30,10 @@ test: deps rtl
 # the main job: power-up, trim and a tone through the chain at tt
 function: deps rtl layout
 	signoff sim signoff/tulvga.toml function --corner tt
+
+# calibration logic in Icarus: the testbench on the chain model and the reset test
+logic:
+	tests/logic/run.sh --strict
 
 signoff: rtl layout
 	@test -n "$(SIGNOFF_CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
