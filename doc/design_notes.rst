@@ -317,3 +317,118 @@ bias diode is divided by stage 1's gain. Stage 1's own filter (53k with
 chain is settled about 1.5 us after the supply ramp starts. The search's
 first trial comes 1.55 us after reset release, and the cal bench now reads
 the offset before trim at 1750 ns.
+
+Calibration logic testbench
+---------------------------
+offset_search is checked in Icarus on the real-number model of the chain,
+wired as on the chip: code drives d0..d5, half drives half, gain drives
+g0..g3, busy is the comparator's en, and the model's dec goes back to the
+logic. The inputs sit at vcm (0.7 V), each bias pin takes 10 uA and vdd is
+1.2 V. The 20 MHz clock has its rising edges at 25 ns + k x 50 ns. `make
+logic` runs the testbench (tests/logic/offset_search_tb.sv) and the reset test
+(tests/logic/offset_search_reset_tb.sv), and the logic bench of the sign-off
+configuration runs the same script. Both take about 25 s together.
+
+Each case holds rst_n low for three periods, sets the model's input offset
+(input_offset_v) and comparator, then releases rst_n 10 ps after a rising
+edge. That phase gives the longest search, 1849.99 ns. Offsets are drawn from
+a fixed seed. The LSB, the nulled range and the residual are worked out from
+the model's own variables at gain code 15, where the search runs, so a
+parameter file given with +tulvga_params is judged on its own figures. With
+the model's default figures the LSB is 0.2565 mV and the nulled range runs
+from -7.952 to 8.209 mV, input-referred. A file with another load, gain, half
+cell and bit weights (LSB 0.40 mV, a scratch file not kept) also gave no
+failure.
+
+==================  =====  =====================================================
+Cases               Count  Setting
+==================  =====  =====================================================
+Gain sweep          48     three offsets across the range at each gain_in code
+Release phase       2      rst_n released 20 ns and 49.5 ns after a rising edge
+Range ends          4      the nulls of codes 0 and 63, and 0.45 LSB beyond them
+Past the range      8      1 LSB, 2 mV, twice the range and 50 mV past each end
+Reset in a search   4      rst_n asserted in the settle wait, after three
+                           decisions and before the last one, and a 10 ns pulse
+                           inside a low phase, then a new search on another
+                           offset
+Gain changes        1      gain_in moved during the search and five times after
+                           done
+Comparator offset   3      +0.4, -1.7 and +3.2 LSB at the comparator's input
+Late comparator     5      decision 20, 24, 24.9, 26 and 40 ns after the
+                           falling edge
+Noisy comparator    8      offsets inside one LSB with 0.25 LSB rms decision
+                           noise, four with the comparator's input at zero for
+                           trial code 32 or 31
+==================  =====  =====================================================
+
+==============  ================================================================
+Check           Rule
+==============  ================================================================
+Residual        within half an LSB plus the comparator's offset, input-referred,
+                and four noise sigmas where noise is set (for an offset inside
+                the range or within that margin of it)
+Saturation      code 63 above the top null and code 0 below the bottom null
+Search time     done at most 2000 ns after release
+Settle wait     first trial at least SETTLE_PERIODS periods after release
+busy and done   busy high from before the first trial until done, done at
+                least five periods after the first trial, never both high, and
+                half steered only with done
+Reset values    code 32, half 0, busy 0, done 0 and gain 15 within 0.1 ns of
+                rst_n falling and at the end of each reset
+Hold            code, half, busy and done unchanged after done
+Gain            15 while done is low, gain_in after done (within 1 ns of a
+                change)
+Output          at gain_in 15 the settled output agrees with the worked
+                residual within 1% of an LSB
+==============  ================================================================
+
+The half cell's bound is the larger of its two sides, which is half an LSB
+for the nominal DAC. The residual is judged at gain code 15 only, because
+after done the user's code changes the gain and the DAC's scale together,
+which the logic has no part in.
+
+The comparator has half a period (25 ns) to decide. At 26 and 40 ns the
+rising edge reads the previous period's decision, and the trim misses by
+-3.10 and -1.03 mV. For those two cases the testbench checks that the logic
+lands on the code that a reference search with stale decisions gives,
+because the miss comes from a comparator outside its timing budget and not
+from the logic.
+The comparator resolves 1 mV within 8.3 ns (see Comparator offset above
+3 mV). The decision noise moved 2 of the 8 noisy trims off the code of a
+noiseless search, both within the bound.
+
+The figures on the clean tree are failures = 0 over 83 cases and
+unknown_outputs = 0, from `signoff sim signoff/tulvga.toml logic`.
+
+The reset test starts with every flop unknown, because Icarus starts
+registers at x and nothing initialises them. It leaves rst_n unknown for
+60 ns while the clock runs, asserts it for four periods, releases it 10 ps
+after a rising edge and runs 2.4 us, with gain_in changed after done. Every
+port is sampled each nanosecond from the assertion on, and the figure is the
+number of ports seen unknown. Two edits on scratch copies showed that it
+catches an unknown output. With half left out of the reset branch it gave
+unknown_outputs = 1 (half unknown 0.01 ns after rst_n fell), and with trial
+left out of it, 1 (code unknown at 1876 ns, during the search).
+
+The planted fault (tests/faults/keep_rule_inverted.patch) keeps a trial bit
+when dec is low. Applied to a copy, it gave failures = 87, with the reset
+test still run (unknown_outputs = 0). `signoff run --only faults` on a copy
+whose configuration held only this fault reported it caught by logic_bench.
+Other edits on scratch copies, none kept, gave these counts.
+
+==========================================  ========
+Edit                                        failures
+==========================================  ========
+half cell never steered                     30
+gain_in passed on during the search         268
+SETTLE_PERIODS = 33 (search 2100 ns)        83
+busy left high after done                   171
+done raised one decision early              131
+settle wait four periods short              86
+rejected trial bit not cleared              79
+==========================================  ========
+
+The first run of the testbench gave 81 failures, one per case, all "an
+output is unknown at done" with every output known. Icarus 13's $isunknown
+returns 1 for a concatenation of nets even when every bit is known. Each port
+is now tested alone.
