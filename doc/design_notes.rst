@@ -441,10 +441,11 @@ edge. That phase gives the longest search, 1849.99 ns. Offsets are drawn from
 a fixed seed. The LSB, the nulled range and the residual are worked out from
 the model's own variables at gain code 15, where the search runs, so a
 parameter file given with +tulvga_params is judged on its own figures. With
-the model's default figures the LSB is 0.2565 mV and the nulled range runs
-from -7.952 to 8.209 mV, input-referred. A file with another load, gain, half
-cell and bit weights (LSB 0.40 mV, a scratch file not kept) also gave no
-failure.
+the model's default figures (the tt figures of the model bench) the LSB is
+0.4765 mV and the nulled range runs from -14.798 to 15.094 mV,
+input-referred. The testbench was first written against placeholder
+defaults (LSB 0.2565 mV), and a scratch file with another load, gain, half
+cell and bit weights (LSB 0.40 mV, not kept) also gave no failure.
 
 ==================  =====  =====================================================
 Cases               Count  Setting
@@ -500,8 +501,9 @@ lands on the code that a reference search with stale decisions gives,
 because the miss comes from a comparator outside its timing budget and not
 from the logic.
 The comparator resolves 1 mV within 8.3 ns (see Comparator offset above
-3 mV). The decision noise moved 2 of the 8 noisy trims off the code of a
-noiseless search, both within the bound.
+3 mV). The decision noise moved 3 of the 8 noisy trims off the code of a
+noiseless search (2 of 8 with the placeholder defaults), all within the
+bound.
 
 The figures on the clean tree are failures = 0 over 83 cases and
 unknown_outputs = 0, from `signoff sim signoff/tulvga.toml logic`.
