@@ -3,7 +3,8 @@ tulvga datasheet
 
 tulvga is a fully differential, open-loop baseband variable-gain amplifier
 for the IHP SG13G2 receiver chip. It takes the passive mixer's output at a
-0.7 V common mode, amplifies it by about 20 to 36 dB in sixteen steps and drives
+0.7 V common mode, amplifies it in sixteen steps from about 20 dB (code 0) to 36 dB (code
+15) and drives
 the baseband ADC, from the 1.2 V core supply. At power-up it trims its own
 offset with a 6-bit DAC, a StrongARM comparator and a successive-approximation
 search, so the ADC never sees a clipped DC level.
@@ -145,10 +146,10 @@ transconductance. Asserting rst_n again starts a new trim.
 
 During the search each decision kicks one VGA output (comparator kick in
 the second table below). Through
-the VGA's load and the ADC's 200 fF the kick has decayed to under 1 uV,
-input-referred, by the next decision (comparator_kick_residue row), so it
-does not disturb the trim. Note that the ADC sees the kicks while busy is
-high.
+the VGA's load and the ADC's 200 fF the kick, 74 to 204 mV at its peak
+over the corners, has decayed to under 0.1 uV, input-referred, by the next
+decision (comparator_kick_residue row), so it does not disturb the trim.
+Note that the ADC sees the kicks while busy is high.
 
 Gain change
 -----------
@@ -198,8 +199,10 @@ Area
 ----
 
 The fixed-gain stage measures 211.0 x 238.6 um (50,342 um2) as drawn by
-layout/fixed_gain_stage.py. The other blocks are not drawn yet. offset_search
-after the flow takes 1916 um2 of standard cells in a 140.64 x 147.42 um die.
+layout/fixed_gain_stage.py, from the same sign-off run (its DRC and LVS
+pass). The other analog blocks are not drawn yet. offset_search after the
+flow in that run takes 1916 um2 of standard cells, 19% of its core, in a
+140.64 x 147.42 um die.
 
 Curves
 ------

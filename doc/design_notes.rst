@@ -421,8 +421,8 @@ device carries a little more than half the current at the same gate voltage.
 The residual row holds with it, and the model carries the measured weight.
 
 The comparator's kick, the T9 finding, is measured on the comparator deck:
-about 76 mV peak on one input at ss_hot, decayed to 0.09 uV input-referred by
-the next decision. The comparator_kick_residue row holds it at 50 uV or less.
+76 mV peak on one input at ss_hot and up to 204 mV at ff_hot, decayed to
+at most 0.09 uV input-referred by the next decision. The comparator_kick_residue row holds it at 50 uV or less.
 
 Calibration logic testbench
 ---------------------------

@@ -186,8 +186,9 @@ built yet.
        at each decision, which the model and datasheet do not state.
      - minor
      - Bounded and stated. Driven through the VGA's load resistance and the
-       ADC's 200 fF, the kick peaks near 76 mV on one input and has decayed
-       to under 1 uV, input-referred, by the next decision. The datasheet
+       ADC's 200 fF, the kick peaks at 74 to 204 mV on one input over the
+       corners and has decayed to under 0.1 uV, input-referred, by the next
+       decision. The datasheet
        states it. The model leaves the kick out of its outputs.
      - Project row comparator_kick_residue (at most 50 uV) from the model
        bench's comparator deck at every corner.

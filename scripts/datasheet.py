@@ -41,7 +41,8 @@ def read_rows(config):
                 data = tomllib.load(handle)
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise DatasheetError(f"{path}: {error}") from error
-        rows = data.get("spec", []) + rows
+        kind = "specification" if path.endswith(".limits.toml") else "project"
+        rows = [dict(row, kind=kind) for row in data.get("spec", [])] + rows
         path = data.get("include")
     if not rows:
         raise DatasheetError(f"{config}: no rows")
@@ -132,6 +133,8 @@ def per_corner(records, low, high):
 def number(value):
     if value is None:
         return ""
+    if value == int(value) and abs(value) < 1e4:
+        return str(int(value))
     size = abs(value)
     if size >= 1000:
         return f"{value:.0f}"
@@ -147,9 +150,9 @@ def number(value):
 def limit_text(row):
     parts = []
     if "min" in row:
-        parts.append(f"at least {number(row['min'])}")
+        parts.append(f"at least {row['min']:g}")
     if "max" in row:
-        parts.append(f"at most {number(row['max'])}")
+        parts.append(f"at most {row['max']:g}")
     text = " and ".join(parts)
     if row.get("stretch"):
         text += " (stretch)"
@@ -160,20 +163,24 @@ def source_of(row):
     return SOURCES.get(row["figure"].split(".")[0], DEFAULT_SOURCE)
 
 
+def name_of(row):
+    return row["name"] + (" (project)" if row.get("kind") == "project" else "")
+
+
 def row_table(rows, values):
     """One line a row: the value at each corner, worst, typical, best, limit, source."""
     lines = []
     for row in rows:
         records = values.get(row["name"], [])
         if not records:
-            lines.append([row["name"], row.get("about", ""), row.get("unit", "")]
+            lines.append([name_of(row), row.get("about", ""), row.get("unit", "")]
                          + ["not run"] + [""] * 7 + [limit_text(row), source_of(row)])
             continue
         low, high = row.get("min"), row.get("max")
         corners = per_corner(records, low, high)
         worst, best = worst_and_best(list(corners.values()), low, high)
         cells = [number(corners.get(corner)) for corner in CORNERS]
-        lines.append([row["name"], row.get("about", ""), row.get("unit", "")] + cells
+        lines.append([name_of(row), row.get("about", ""), row.get("unit", "")] + cells
                      + [number(worst), number(corners.get("tt")), number(best), limit_text(row),
                         source_of(row)])
     return lines
@@ -274,13 +281,14 @@ def plots(spec, extra, out):
     for corner, marker in (("ss_cold", "o"), ("ss_hot", "s")):
         samples = extra["cal_samples"][corner]
         indices = range(len(samples))
-        axis.plot(indices, [abs(s["offset_before_uv"]) / 1e3 for s in samples], marker, fillstyle="none",
+        axis.plot([index + 1 for index in indices], [abs(s["offset_before_uv"]) / 1e3 for s in samples], marker, fillstyle="none",
                   label=f"before, {corner}")
-        axis.plot(indices, [abs(s["residual_uv"]) / 1e3 for s in samples], marker,
+        axis.plot([index + 1 for index in indices], [abs(s["residual_uv"]) / 1e3 for s in samples], marker,
                   label=f"after, {corner}")
     axis.axhline(1.0, color="k", linewidth=0.8, label="residual limit")
     axis.set_yscale("log")
     axis.set_xlabel("mismatch sample")
+    axis.set_xticks(range(1, 21, 2))
     axis.set_ylabel("input-referred offset (mV)")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
@@ -316,10 +324,15 @@ def collect(run, stage):
                 extra[bench][folder] = figures
     for folder, figures in bench_figures(spec, "noise").items():
         extra["noise"][corner_of(folder)] = figures
-    for folder, figures in bench_figures(spec, "cal").items():
+    def sample_number(folder):
+        match = re.search(r"_sample_(\d+)$", folder)
+        return int(match.group(1)) if match else 0
+
+    cal = bench_figures(spec, "cal")
+    for folder in sorted(cal, key=sample_number):
         corner = corner_of(folder)
-        if folder != corner and corner in extra["cal_samples"]:
-            extra["cal_samples"][corner].append(figures)
+        if sample_number(folder) and corner in extra["cal_samples"]:
+            extra["cal_samples"][corner].append(cal[folder])
     for bench, need in (("ac", CORNERS), ("model", CORNERS), ("noise", CORNERS)):
         missing = [corner for corner in need if corner not in extra[bench]]
         if missing:
@@ -378,11 +391,7 @@ def write_rst(path, label, rows, values, stage_rows, stage_values, extra):
     text.append(list_table(header, row_table(rows, values) + row_table(stage_rows, stage_values),
                            [10, 22, 5, 5, 5, 5, 5, 5, 5, 5, 5, 9, 9]))
     text.append("")
-    text.append(".. _datasheet-extra:")
-    text.append("")
     text.append(list_table(["Figure"] + CORNERS, extra_table(extra), [40, 12, 12, 12, 12, 12]))
-    text.append("")
-    text.append(".. _datasheet-offset:")
     text.append("")
     text.append(list_table(["Figure", "ss_cold rms", "ss_cold largest", "samples", "ss_hot rms",
                             "ss_hot largest", "samples"], offset_table(extra)))

@@ -41,6 +41,49 @@ from the real-number model, and rows with mismatch give the worst of 20
 fixed-seed samples at ss_cold and ss_hot.
 
 <!-- results: written by scripts/datasheet.py -->
+
+From the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fresh clone, 3861 s on 8 cores, SIGNOFF PASS on both configurations).
+
+| Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|---|---|---|
+| function_tt |  | 1 |  |  |  |  | at least 1 | extracted |
+| function |  | 1 | 1 | 1 | 1 | 1 | at least 1 | extracted |
+| gain_max | dB | 36.24 | 36.55 | 34.83 | 36.85 | 35.22 | at least 34.5 and at most 37.5 | extracted |
+| bandwidth | MHz | 72.09 | 85.23 | 69.33 | 73.18 | 59.87 | at least 50 | extracted |
+| bandwidth_stretch | MHz | 72.09 | 85.23 | 69.33 | 73.18 | 59.87 | at least 100 (stretch) | extracted |
+| thd | dBc | -45.43 | -49.29 | -44.91 | -45.35 | -42.07 | at most -40 | extracted |
+| noise | nV/rtHz | 15.16 | 16.01 | 16.01 | 14.35 | 14.35 | at most 18 | extracted |
+| power | mW | 3.65 | 3.01 | 3.19 | 4.15 | 4.30 | at most 4.5 | extracted |
+| dac_range | mV | 14.89 | 14.61 | 15.86 | 14.68 | 17.77 | at least 10 | extracted |
+| cal_time | ns | 1850 | 1850 | 1850 | 1850 | 1850 | at most 2000 | extracted |
+| offset_residual | uV |  | 358.0 | 319.6 |  |  | at most 1000 | extracted |
+| offset_residual_stretch | uV |  | 358.0 | 319.6 |  |  | at most 500 (stretch) | extracted |
+| cmfb_fixed_phase_margin | deg | 63.26 | 68.11 | 70.82 | 55 | 61.77 | at least 45 | extracted |
+| cmfb_vga_phase_margin | deg | 57.41 | 62.25 | 65.46 | 48.41 | 52.87 | at least 45 | extracted |
+| model_gain | dB | 0.00087 | 0.00057 | 0.00088 | 0.00078 | 0.0012 | at most 0.5 | model |
+| logic_bench |  | 0 |  |  |  |  | at most 0 | model |
+| logic_reset |  | 0 |  |  |  |  | at most 0 | model |
+| flow_violations |  | 0 |  |  |  |  | at most 0 | extracted (routed) |
+| flow_setup_slack | ns | 19.12 |  |  |  |  | at least 0 | extracted (routed) |
+| flow_hold_slack | ns | 0.110 |  |  |  |  | at least 0 | extracted (routed) |
+| bias_pin_room (project) | V | 0.814 | 0.632 | 0.670 | 0.961 | 0.999 | at least 0.35 | extracted |
+| peaking (project) | dB | 0.00054 | 0.027 | 0.00026 | 0.00071 | 0.0012 | at most 1 | extracted |
+| trim_offset_code0 (project) | mV |  | 39.31 | 33.48 |  |  | at most 40 | extracted |
+| trim_offset_code7 (project) | mV |  | 19.54 | 16.05 |  |  | at most 40 | extracted |
+| trim_5mv_powerup (project) | uV | 133.9 | 82.06 | 25.65 | 53.16 | 84.40 | at most 1000 | extracted |
+| trim_5mv_regain (project) | uV | 134.5 | 82.26 | 25.34 | 53.09 | 84.42 | at most 1000 | extracted |
+| dac_equaliser_phase_margin (project) | deg | 51.18 | 45.80 | 58.16 | 46.54 | 68.92 | at least 45 | extracted |
+| gain_step_settling (project) | ns | 39.16 | 34.99 | 36.88 | 38.03 | 43.47 | at most 50 | extracted |
+| dac_mid_step (project) | mV |  | 21.48 | 20.27 |  |  | at least 0 | extracted |
+| dac_bias_headroom (project) | V | 0.885 | 0.712 | 0.751 | 1.02 | 1.06 | at least 0.35 | extracted |
+| model_gain_code15 (project) | dB | 36.24 | 36.55 | 34.83 | 36.85 | 35.22 | at least 34.5 and at most 37.5 | model |
+| model_gain_code7 (project) | dB | 31.55 | 32.07 | 30.24 | 32.08 | 30.42 | at least 29 and at most 34 | model |
+| model_gain_code0 (project) | dB | 19.90 | 21.88 | 19.09 | 19.94 | 17.53 | at least 16.5 and at most 23 | model |
+| model_bandwidth (project) | MHz | 72.08 | 85.24 | 69.33 | 73.16 | 59.87 | at least 50 | model |
+| model_dac_step (project) | uV | 474.6 | 468.3 | 505.4 | 467.7 | 558.6 | at least 317 and at most 650 | model |
+| model_dac_dnl (project) | LSB | 0.044 | 0.077 | 0.059 | 0.032 | 0.025 | at most 0.5 | model |
+| comparator_kick_residue (project) | uV | 0.074 | 0.077 | 0.091 | 0.064 | 0.077 | at most 50 | model |
+
 <!-- end of results -->
 
 The bandwidth stretch row (100 MHz) is printed as unmet. Everything not met or
@@ -125,8 +168,7 @@ which writes the datasheet's tables, this README's results and the curves in
 doc/plots from the last `make signoff`.
 
 `.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
-the own rule check, and prints signoff/pending. A whole CI run took 2532 s
-(about 42 minutes, over the 30 minutes aimed at) on 8 cores in a fresh clone
-with an empty HOME. A second run, after the thd bench took its gain code from
-the chain drive, gave the same figures in 3111 s. Most of it is the 45 calibration runs with the logic
+the own rule check, and prints signoff/pending. The sign-off part alone
+(`make signoff`) took 3861 s on 8 cores in the run of the results table, over
+the 30 minutes aimed at. Most of it is the 45 calibration runs with the logic
 co-simulated, at about 3 minutes each.
