@@ -3,9 +3,9 @@ tulvga datasheet
 
 tulvga is a fully differential, open-loop baseband variable-gain amplifier
 for the IHP SG13G2 receiver chip. It takes the passive mixer's output at a
-0.7 V common mode, amplifies it in sixteen steps from about 20 dB (code 0) to 36 dB (code
-15) and drives
-the baseband ADC, from the 1.2 V core supply. At power-up it trims its own
+0.7 V common mode, amplifies it in sixteen steps from about 20 dB (code 0)
+to 36 dB (code 15) and drives the baseband ADC, from the 1.2 V core supply.
+At power-up it trims its own
 offset with a 6-bit DAC, a StrongARM comparator and a successive-approximation
 search, so the ADC never sees a clipped DC level.
 
@@ -140,14 +140,13 @@ their common mode, when rst_n is released. The sequence then runs on its own:
    comparator, which then adds no kick, and the gain pins follow gain_in.
 
 The search ends at most 1850 ns after the release when rst_n is released
-just after a rising edge, which is the worst phase (cal_time row). The trim
-holds at every gain code, because the DAC's unit current follows the VGA's
-transconductance. Asserting rst_n again starts a new trim.
+just after a rising edge, which is the worst phase (cal_time row). One trim
+serves every gain code, because the DAC's unit current follows the VGA's
+transconductance (trim_offset rows). Asserting rst_n again starts a new trim.
 
 During the search each decision kicks one VGA output (comparator kick in
-the second table below). Through
-the VGA's load and the ADC's 200 fF the kick, 74 to 204 mV at its peak
-over the corners, has decayed to under 0.1 uV, input-referred, by the next
+the second table below). Through the VGA's load and the ADC's 200 fF the
+kick, 74 to 204 mV at its peak over the corners, has decayed to under 0.1 uV, input-referred, by the next
 decision (comparator_kick_residue row), so it does not disturb the trim.
 Note that the ADC sees the kicks while busy is high.
 

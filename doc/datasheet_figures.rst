@@ -1,4 +1,6 @@
-.. Written by scripts/datasheet.py from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fresh clone, 3861 s on 8 cores, SIGNOFF PASS on both configurations). Do not edit.
+.. Written by scripts/datasheet.py. Do not edit.
+
+Figures from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fresh clone, 3861 s on 8 cores, SIGNOFF PASS on both configurations).
 
 .. list-table::
    :header-rows: 1

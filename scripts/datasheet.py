@@ -387,7 +387,7 @@ def offset_table(extra):
 
 def write_rst(path, label, rows, values, stage_rows, stage_values, extra):
     header = ["Row", "Figure", "Unit"] + CORNERS + ["Worst", "Typical", "Best", "Limit", "Source"]
-    text = [f".. Written by scripts/datasheet.py from {label}. Do not edit.", ""]
+    text = [".. Written by scripts/datasheet.py. Do not edit.", "", f"Figures from {label}.", ""]
     text.append(list_table(header, row_table(rows, values) + row_table(stage_rows, stage_values),
                            [10, 22, 5, 5, 5, 5, 5, 5, 5, 5, 5, 9, 9]))
     text.append("")
