@@ -5,9 +5,9 @@ tulvga is a fully differential, open-loop baseband variable-gain amplifier
 for the IHP SG13G2 receiver chip. It takes the passive mixer's output at a
 0.7 V common mode, amplifies it in sixteen steps from about 20 dB (code 0)
 to 36 dB (code 15) and drives the baseband ADC, from the 1.2 V core supply.
-At power-up it trims its own
-offset with a 6-bit DAC, a StrongARM comparator and a successive-approximation
-search, so the ADC never sees a clipped DC level.
+At power-up it trims its own offset with a 6-bit DAC, a StrongARM comparator
+and a successive-approximation search, so the ADC never sees a clipped DC
+level.
 
 Two transconductance-transimpedance (TC-TI) stages set the gain. In each, a
 resistively degenerated NMOS pair turns the input into a current, a PMOS
