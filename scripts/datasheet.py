@@ -8,6 +8,9 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from figures import FigureError, read_columns  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -207,20 +210,10 @@ def markdown_table(header, lines):
 # curves
 
 def two_columns(path):
-    rows = []
     try:
-        with open(path) as handle:
-            for line in handle:
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 2:
-                    raise DatasheetError(f"{path}: {len(fields)} columns")
-                rows.append((float(fields[0]), float(fields[1])))
-    except (OSError, ValueError) as error:
-        raise DatasheetError(f"{path}: {error}") from error
-    if len(rows) < 2:
-        raise DatasheetError(f"{path}: too few rows")
+        rows = read_columns(path, 2)
+    except FigureError as error:
+        raise DatasheetError(str(error)) from error
     return [row[0] for row in rows], [row[1] for row in rows]
 
 

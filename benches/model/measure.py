@@ -1,12 +1,14 @@
 """tulvga model bench: figures read from the block decks' output"""
 
-import cmath
 import math
+import os
 import re
+import sys
 
 
-class MeasureError(Exception):
-    pass
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from figures import FigureError as MeasureError  # noqa: E402
+from figures import read_columns as columns  # noqa: E402,F401
 
 
 def printed(text, name):
@@ -18,27 +20,6 @@ def printed(text, name):
         return float(found[-1])
     except ValueError as error:
         raise MeasureError(f"{name} unreadable: {found[-1]}") from error
-
-
-def columns(path, count):
-    """Rows of a wrdata file, each with exactly count numbers."""
-    rows = []
-    try:
-        with open(path) as handle:
-            for line in handle:
-                if not line.strip():
-                    continue
-                fields = line.split()
-                if len(fields) != count:
-                    raise MeasureError(f"{path}: {len(fields)} columns, expected {count}")
-                rows.append([float(field) for field in fields])
-    except OSError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: too few rows")
-    return rows
 
 
 def response(path):
