@@ -300,10 +300,13 @@ line from a high output resistance.
 
 Kit rule deck
 -------------
-The kit's KLayout deck has no LU.b rule. On a drawn test case it also passed
-two 0.5 um Metal1 lines 0.20 um apart over 5 um (M1.e), because it checks
-metal against its own wide part. The project's own check (make rules) reports
-both, and CI runs it on the drawn stage.
+The kit's KLayout deck runs LU.b in its front pass (the drc check's
+front.log lists the rule as executed) and M1.e in its back pass. Run with
+the same command line on a test layout of two 0.5 um Metal1 lines 0.20 um
+apart over a 5 um run, the back pass gave no item, although a line wider
+than 0.3 um needs 0.22 um beside it. An earlier version of this note said
+that the deck had no LU.b rule, which was wrong. The project's own check
+(make rules) reports the M1.e case, and CI runs it on the drawn stage.
 
 Start-up time
 -------------

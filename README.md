@@ -136,7 +136,9 @@ area, and every port labelled on Metal4. It measures 211.0 x 238.6 um
 (50,342 um2). `signoff run signoff/fixed_gain_stage.toml` checks its DRC with
 the kit's deck, its LVS and its extraction, and holds the stage alone to
 stage1_bw. `make rules` measures rule LU.b and the wide-metal spacing rules
-with the project's own script, because the kit's deck has no LU.b rule.
+with the project's own script, as the specification asks. It also catches a
+case that the kit's deck passes: two 0.5 um Metal1 lines 0.20 um apart over
+a 5 um run, which the kit's M1.e rule gives no item for.
 
 ![fixed-gain stage layout](doc/fixed_gain_stage_layout.png)
 
