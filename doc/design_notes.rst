@@ -540,3 +540,87 @@ The first run of the testbench gave 81 failures, one per case, all "an
 output is unknown at done" with every output known. Icarus 13's $isunknown
 returns 1 for a concatenation of nets even when every bit is known. Each port
 is now tested alone.
+
+Common-mode loops at power-up
+-----------------------------
+The chain took about 1 us after the supply ramp to settle. We ran a scratch
+testbench (not kept) on the trim fixture with the logic held in reset, a
+200 ns ramp and a 4 us transient, on the schematic, and took the settling
+time from the end of the ramp until the differential output stays within
+0.1 mV of its value at 4 us and the output common mode within 10 mV.
+
+Each CMFB amplifier's compensation capacitor (4.54 pF of cap_cmim at the
+kit's 1.5 fF/um2) returned to vss, so it started discharged. cmctrl sat near
+0 V, the translators held the controlled sinks fully on and the outputs at
+0 V, and each amplifier then slewed cmctrl up with its 4 to 6 uA tail
+(cmc1 from 0.05 V at 300 ns to 0.48 V at 900 ns at ss_cold). Moving one
+thing at a time showed two causes. With the VGA's bias line held at its
+final value by a source in the scratch testbench, the chain still took 677
+to 818 ns, all of it the two loops slewing. With the capacitor alone
+changed, stage 1 came up in 300 ns but the chain output did not, because
+the VGA's bias line (vbn, about 40 pF of gates) settles with a time constant
+of 250 to 400 ns, and its output common-mode reference, its cascode gate
+and its CMFB bias all come from that line. A 2% error in the reference's
+10 uA is 10 mV at the output, so vbn must be within about 0.8 mV. The DAC's
+equaliser line also comes up late (0.38 V only at 450 ns at ss_cold), and
+the VGA loop carries its common-mode share as it does.
+
+Returning the whole capacitor to vdd started cmctrl at vdd instead, 0.39 to
+0.60 V above its final level, and stage 1 at ss_cold got slower (795 ns).
+The final level runs from 0.41 to 0.70 of vdd over the corners, so the
+capacitor is now split in two equal halves, one to each rail, and the ramp
+leaves cmctrl at about half of vdd. Quarter and half-and-more splits (0.40
+and 0.55 of the capacitor on vdd) gave no better worst case. A cmctrl off by
+70 mV still drives the outputs to a rail through the translator's gain, so
+the remaining error takes 100 to 250 ns to slew out. Both rails are AC
+ground, so the loop gain is the same. The zero resistor was also doubled to
+2.2k, which moves the zero from 32 to 16 MHz, above the 5 to 10 MHz
+crossover. At 3.3k the margin rose further but the gain margin fell, so
+2.2k was kept. The voltage-injection loop gain rises towards 0 dB near 1 GHz
+with either resistor (it reaches -8 dB there today), where the
+translator's gate no longer loads the line far less than the resistor
+does, so the bench reads nothing real there.
+
+Settling time after the ramp, in ns (differential within 0.1 mV and output
+common mode within 10 mV, stage 1's output common mode within 10 mV):
+
+=========  ===========  ===========  ========  ========  ================  ================
+Corner     before       after        stage 1   stage 1   VGA bias held,    VGA bias held,
+           diff / cm    diff / cm    before    after     before            after
+=========  ===========  ===========  ========  ========  ================  ================
+tt         1018 / 1131  1034 / 1248  672       297       725 / 755         297 / 204
+ss_cold    1153 / 1293  1020 / 1173  703       324       818 / 812         357 / 320
+ss_hot     961 / 1026   1280 / 1522  663       416       708 / 737         358 / 318
+ff_cold    974 / 1144   881 / 1045   636       208       677 / 706         261 / 285
+ff_hot     914 / 957    988 / 1371   632       298       678 / 710         292 / 303
+=========  ===========  ===========  ========  ========  ================  ================
+
+The chain output does not gain from this change alone. At ss_hot, ff_hot
+and tt it settles later, because the VGA loop now follows its reference
+while that is still coming down from near vdd (0.90 V at 800 ns against
+0.82 V at ff_hot), where before it reached the reference from below once
+the reference was nearly settled. With the VGA's bias line ready at the end
+of the ramp the chain settles within 360 ns at every corner, so the
+power-up wait can shrink only once the VGA's bias line, and with it the
+reference, comes up within a few hundred ns. Stage 1 is then limited by its
+own bias line at ss_hot (416 ns).
+
+The small-signal rows, from `signoff sim` on the schematic at the five
+corners, before and after:
+
+=========  ==============  ==============  =====================
+Corner     stage 1 loop    VGA loop        DAC equaliser
+           margin (deg)    margin (deg)    margin (deg)
+=========  ==============  ==============  =====================
+tt         72.4 / 82.9     57.4 / 67.3     51.2 / 51.5
+ss_cold    77.4 / 89.5     62.2 / 72.5     45.8 / 46.0
+ss_hot     78.2 / 88.0     65.5 / 74.6     58.2 / 58.4
+ff_cold    65.2 / 75.6     48.4 / 58.6     46.5 / 46.8
+ff_hot     69.6 / 77.5     52.9 / 61.5     68.9 / 69.1
+=========  ==============  ==============  =====================
+
+With stage 1 extracted, ff_cold gives 55.0 / 64.7 degrees for stage 1 and
+48.4 / 58.7 degrees for the VGA. Gain, bandwidth and peaking at every corner
+and at both supply ends, power and noise came out the same to the printed
+digits (peaking at ss_cold moved by 1e-6 dB). The cal, cal_5mv and function
+benches were not rerun.

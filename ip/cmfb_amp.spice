@@ -15,6 +15,11 @@ xmis ctrl sense tail vss sg13_lv_nmos w=8u l=0.5u ng=1
 xmld dm dm vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1         ; low Vsg for the pair, short L for the mirror pole
 xmlo ctrl dm vdd vdd sg13_lv_pmos w=6u l=0.3u ng=1
 
-xcc ctrl cz cap_cmim w=55u l=55u                         ; dominant pole of the common-mode loop
-xrz cz vss vss rppd w=1u l=4u                            ; zero below the crossover
+* compensation
+* Half the capacitor returns to each rail, so the supply ramp carries ctrl to
+* about half of vdd, near its final level, rather than leaving it at vss with
+* the translator fully on. Both rails are AC ground to the loop.
+xrz ctrl cz vss rppd w=1u l=8u                           ; 2.2k, zero at 16 MHz for the VGA loop's margin
+xccd cz vdd cap_cmim w=39u l=39u                         ; 2.28 pF at the kit's 1.5 fF/um2
+xccs cz vss cap_cmim w=39u l=39u                         ; 2.28 pF, 4.56 pF in all
 .ends
