@@ -577,9 +577,9 @@ ground, so the loop gain is the same. The zero resistor was also doubled to
 2.2k, which moves the zero from 32 to 16 MHz, above the 5 to 10 MHz
 crossover. At 3.3k the margin rose further but the gain margin fell, so
 2.2k was kept. The voltage-injection loop gain rises towards 0 dB near 1 GHz
-with either resistor (it reaches -8 dB there today), where the
-translator's gate no longer loads the line far less than the resistor
-does, so the bench reads nothing real there.
+with either resistor (-8 and -6 dB there with 1.1k). At that frequency the
+translator's gate impedance falls below the resistor's, and the injection no
+longer reads the loop.
 
 Settling time after the ramp, in ns (differential within 0.1 mV and output
 common mode within 10 mV, stage 1's output common mode within 10 mV):
