@@ -1,13 +1,13 @@
 // Output offset trim for tulvga. After reset is released we hold the DAC at
-// mid-scale for SETTLE_PERIODS clock periods so the DAC reference and the VGA
-// can settle, then run a successive-approximation search MSB first, one bit a
+// mid-scale for SETTLE_PERIODS clock periods, while a reset's gain change and
+// DAC step settle, then run a successive-approximation search MSB first, one bit a
 // period. A trial bit set on a rising edge is kept if the comparator, which
 // evaluates in the low phase, still reports V(outp) > V(outn) at the next
 // rising edge. After the sixth decision we steer the half cell, raise done and
 // drop busy, and everything holds until the next reset.
 
 module offset_search #(
-    parameter int SETTLE_PERIODS = 28
+    parameter int SETTLE_PERIODS = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,

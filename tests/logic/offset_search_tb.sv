@@ -95,6 +95,11 @@ module offset_search_tb;
 
     // chain figures from the model's own variables
     // Everything is input-referred at gain code 15, where the search runs.
+    // the logic's settle wait after release
+    function automatic real wait_ns();
+        return dut.SETTLE_PERIODS * PERIOD_NS;
+    endfunction
+
     function automatic real chain_gain(input int gain_code);
         return 10.0 ** (model.gain_db[gain_code] / 20.0);
     endfunction
@@ -363,7 +368,7 @@ module offset_search_tb;
         gain_in = 4'd2;
         hold_reset(3);
         release_reset(WORST_PHASE_NS);
-        #(1000.0 + uniform(0.0, PERIOD_NS));
+        #(175.0 + 0.5 * wait_ns() + uniform(0.0, PERIOD_NS));
         gain_in = 4'd9;
         #1.0;
         check(gain === 4'hF, $sformatf("gain %0d after gain_in changed during the search", gain));
@@ -483,10 +488,10 @@ module offset_search_tb;
         trim_case("-50 mV", -50e-3, 4'd15, WORST_PHASE_NS, 0.0);
 
         // reset in the middle of a search
-        restart_case("reset in the settle wait", uniform(low, high), uniform(low, high), 700.0, 3.0 * PERIOD_NS);
-        restart_case("reset after three decisions", 0.8 * high, 0.8 * low, 1720.0, 3.0 * PERIOD_NS);
-        restart_case("reset before the last decision", uniform(low, high), uniform(low, high), 1835.0, 2.0 * PERIOD_NS);
-        restart_case("10 ns reset pulse in a low phase", uniform(low, high), uniform(low, high), 1730.0, 10.0);
+        restart_case("reset in the settle wait", uniform(low, high), uniform(low, high), 175.0 + 0.5 * wait_ns(), 3.0 * PERIOD_NS);
+        restart_case("reset after three decisions", 0.8 * high, 0.8 * low, wait_ns() + 320.0, 3.0 * PERIOD_NS);
+        restart_case("reset before the last decision", uniform(low, high), uniform(low, high), wait_ns() + 435.0, 2.0 * PERIOD_NS);
+        restart_case("10 ns reset pulse in a low phase", uniform(low, high), uniform(low, high), wait_ns() + 330.0, 10.0);
 
         // gain_in changes
         gain_change_case("gain_in moved during and after the search", uniform(low, high));
