@@ -6,6 +6,14 @@ import os
 import sys
 
 
+# whole periods of the 5 MHz tone in a THD window
+TONE_PERIODS = 2
+
+# gain steps of the gain_step deck, 15 to 0 and back
+GAIN_DOWN_S = 50e-9
+GAIN_UP_S = 350e-9
+
+
 class FigureError(Exception):
     pass
 
@@ -163,16 +171,16 @@ def read_loop(path):
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     if len(argv) != 2:
-        raise FigureError("usage: figures.py stability|thd|dac|gain_step|dac_loop")
+        raise FigureError("usage: figures.py stability|thd|cal|dac|gain_step|dac_loop")
     what = argv[1]
     if what == "stability":
         values = read_named(os.path.join(folder, "margins.txt"))
         print(f"fixed_pm_deg = {worst(values, ['fixed_pm_code0', 'fixed_pm_code15']):.2f}")
         print(f"vga_pm_deg = {worst(values, ['vga_pm_code0', 'vga_pm_code15']):.2f}")
-    elif what == "thd":
-        rows = read_columns(os.path.join(folder, "thd_wave.txt"), 2)
+    elif what in ("thd", "cal"):
+        rows = read_columns(os.path.join(folder, "thd_wave.txt" if what == "thd" else "cal_tone.txt"), 2)
         times, samples = zip(*rows)
-        print(f"thd_dbc = {thd_dbc(times, samples, 5e6, 4):.2f}")
+        print(f"thd_dbc = {thd_dbc(times, samples, 5e6, TONE_PERIODS):.2f}")
     elif what == "dac":
         low = read_columns(os.path.join(folder, "null_code0.txt"), 2)
         high = read_columns(os.path.join(folder, "null_code63.txt"), 2)
@@ -180,8 +188,8 @@ def main(argv):
     elif what == "gain_step":
         rows = read_columns(os.path.join(folder, "gain_step.txt"), 2)
         times, samples = zip(*rows)
-        down = settling_ns(times, samples, 300.2e-9, 700e-9, 10e-3)
-        up = settling_ns(times, samples, 700.2e-9, 1100e-9, 10e-3)
+        down = settling_ns(times, samples, GAIN_DOWN_S + 0.2e-9, GAIN_UP_S, 10e-3)
+        up = settling_ns(times, samples, GAIN_UP_S + 0.2e-9, 2 * GAIN_UP_S - GAIN_DOWN_S, 10e-3)
         print(f"settle_down_ns = {down:.2f}")
         print(f"settle_up_ns = {up:.2f}")
         print(f"settle_ns = {max(down, up):.2f}")

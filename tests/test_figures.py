@@ -39,6 +39,41 @@ class Thd(unittest.TestCase):
         with self.assertRaises(figures.FigureError):
             figures.thd_dbc(*tone(0.01, periods=2), 5e6, 4)
 
+    def test_two_periods(self):
+        self.assertAlmostEqual(figures.thd_dbc(*tone(0.01, jitter=True), 5e6, 2), -40.0, delta=0.2)
+
+
+class CalThd(unittest.TestCase):
+    def figure(self, folder):
+        out = StringIO()
+        with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder}), redirect_stdout(out):
+            figures.main(["figures.py", "cal"])
+        return float(out.getvalue().split("thd_dbc = ")[1])
+
+    def test_known_answer_from_a_run_folder(self):
+        # the tone starts late, so only the record's last periods are clean
+        times, samples = tone(0.02, periods=6)
+        samples = [0.0 if t < 2 * 200e-9 else y for t, y in zip(times, samples)]
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "cal_tone.txt"), "w") as handle:
+                for t, y in zip(times, samples):
+                    handle.write(f"{t:.9e} {y:.9e}\n")
+            self.assertAlmostEqual(self.figure(folder), -33.98, delta=0.1)
+
+    def test_missing_tone_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(figures.FigureError):
+                self.figure(folder)
+
+    def test_garbled_tone_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(CASES, "garbled_wave.txt")) as source:
+                text = source.read()
+            with open(os.path.join(folder, "cal_tone.txt"), "w") as handle:
+                handle.write(text)
+            with self.assertRaises(figures.FigureError):
+                self.figure(folder)
+
 
 class Null(unittest.TestCase):
     def sweep(self, null, gain=63.0):
@@ -101,9 +136,9 @@ class Settling(unittest.TestCase):
 
     def test_worst_of_both_directions(self):
         for first, second in ((20, 80), (80, 20)):
-            times, down = step_record(first)
-            _, up = step_record(second, start=700e-9, stop=1100e-9)
-            samples = [a if t < 700e-9 else b for t, a, b in zip(times, down, up)]
+            times, down = step_record(first, start=50e-9, stop=350e-9)
+            _, up = step_record(second, start=350e-9, stop=650e-9)
+            samples = [a if t < 350e-9 else b for t, a, b in zip(times, down, up)]
             with tempfile.TemporaryDirectory() as folder:
                 with open(os.path.join(folder, "gain_step.txt"), "w") as handle:
                     for t, y in zip(times, samples):
