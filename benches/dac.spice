@@ -34,7 +34,7 @@ print mid_step_mv
 
 * null sweeps
 alter vd5 dc = 0
-dc vd -60m 60m 0.5m
+dc vd -60m 60m 1m
 wrdata null_code0.txt v(outp)-v(outn)
 alter vd0 dc = $high
 alter vd1 dc = $high
@@ -42,7 +42,7 @@ alter vd2 dc = $high
 alter vd3 dc = $high
 alter vd4 dc = $high
 alter vd5 dc = $high
-dc vd -60m 60m 0.5m
+dc vd -60m 60m 1m
 wrdata null_code63.txt v(outp)-v(outn)
 .endc
 .end

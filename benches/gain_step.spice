@@ -17,17 +17,20 @@ alter vd2 dc = $high
 alter vd3 dc = $high
 alter vd4 dc = 0
 alter vd5 dc = $high
-dc vd -20m 20m 0.1m
+dc vd -20m 20m 1m
 let out = v(outp) - v(outn)
 meas dc null_input when out=0
 alter vd dc = $&null_input
 
-* 0.2 ns edges on the gain pins at 300 ns (15 to 0) and 700 ns (0 to 15)
-alter @vg0[pwl] = [ 0 $high 300e-9 $high 300.2e-9 0 700e-9 0 700.2e-9 $high ]
-alter @vg1[pwl] = [ 0 $high 300e-9 $high 300.2e-9 0 700e-9 0 700.2e-9 $high ]
-alter @vg2[pwl] = [ 0 $high 300e-9 $high 300.2e-9 0 700e-9 0 700.2e-9 $high ]
-alter @vg3[pwl] = [ 0 $high 300e-9 $high 300.2e-9 0 700e-9 0 700.2e-9 $high ]
-tran 0.1n 1100n
+* 0.2 ns edges on the gain pins at 50 ns (15 to 0) and 350 ns (0 to 15).
+* The output rings for about 250 ns, and the last 40 ns before each next
+* edge give the final value.
+alter @vg0[pwl] = [ 0 $high 50e-9 $high 50.2e-9 0 350e-9 0 350.2e-9 $high ]
+alter @vg1[pwl] = [ 0 $high 50e-9 $high 50.2e-9 0 350e-9 0 350.2e-9 $high ]
+alter @vg2[pwl] = [ 0 $high 50e-9 $high 50.2e-9 0 350e-9 0 350.2e-9 $high ]
+alter @vg3[pwl] = [ 0 $high 50e-9 $high 50.2e-9 0 350e-9 0 350.2e-9 $high ]
+save outp outn
+tran 0.25n 650n 0 0.25n
 let out = v(outp) - v(outn)
 wrdata gain_step.txt out
 .endc

@@ -16,12 +16,14 @@ set amplitude_in = $&amplitude_in
 alterparam amplitude = $amplitude_in
 reset
 
-* a second run corrects the amplitude for the chain's compression
+* A second run corrects the amplitude for the chain's compression. The chain
+* settles within 100 ns of the tone's start, and two periods follow.
+save outp outn g3
 repeat 2
-  tran 0.2n 1.2u 0.3u
+  tran 0.5n 500n 0 2n
   let out = v(outp) - v(outn)
-  meas tran out_max max out from=0.4u to=1.2u
-  meas tran out_min min out from=0.4u to=1.2u
+  meas tran out_max max out from=100n to=500n
+  meas tran out_min min out from=100n to=500n
   let out_vppd_mv = 1000*(out_max - out_min)
   let amplitude_in = $amplitude_in*400/out_vppd_mv
   set amplitude_in = $&amplitude_in
