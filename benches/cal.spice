@@ -28,7 +28,8 @@ vgi3 gi3 0 dc 0 pwl(0 0 {after + 650n} 0 {after + 650.2n} {vdd})
 
 * inputs at their common mode, a 1 mV step for the gain, then the 5 MHz tone
 .param amplitude=1m
-vd d tone dc 0 pwl(0 0 {after + 1000n} 0 {after + 1000.2n} 1m {after + 1200n} 1m {after + 1200.2n} 0)
+vd d tone dc 0 pwl(0 0 {after + 1000n} 0 {after + 1000.2n} 1m
++ {after + 1200n} 1m {after + 1200.2n} 0)
 vtone tone 0 dc 0 ac 1 sin(0 {amplitude} 5e6 {after + 1200n})
 
 .control
@@ -48,7 +49,9 @@ let out = v(outp) - v(outn)
 let code = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5))/(v(vdd) + 1e-9)
 meas tran t_done when v(done)=0.6 rise=1
 let search_ns = (t_done - release_at - 0.2e-9)*1e9
-let before_at = release_at + 300e-9
+* offset before the trim, just before the clock edge that precedes the first
+* decision, where the comparator's last kick has decayed
+let before_at = release_at + 299.5e-9
 meas tran trim_code find code at=$&after
 meas tran before find out at=$&before_at
 

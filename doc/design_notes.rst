@@ -540,3 +540,197 @@ The first run of the testbench gave 81 failures, one per case, all "an
 output is unknown at done" with every output known. Icarus 13's $isunknown
 returns 1 for a concatenation of nets even when every bit is known. Each port
 is now tested alone.
+
+Start-up time and the settle wait
+---------------------------------
+The search used to wait 28 periods after rst_n release, because the chain
+was still starting when the cal bench released rst_n 100 ns after the supply
+ramp. The start is now the user's wait before release, and the logic waits
+only for what a reset itself moves. Asserting rst_n sets the gain pins to code
+15 and the DAC to mid-scale at once, so a reset in the middle of operation
+(the regain case of cal_5mv) brings a gain step and a DAC step that must
+settle before the first decision.
+
+benches/startup.spice holds rst_n low through a 200 ns supply ramp with the
+inputs at their common mode and reads when the output comes within 0.1 mV
+(differential) and 10 mV (common mode) of its value at 4 us and stays there.
+It is run outside CI with ``signoff sim benches/startup.toml startup --corner C
+--samples 0``. The common mode is the slower of the two at every corner,
+because the common-mode loops slew their 4.5 pF compensation capacitors with
+about 5 uA.
+
+=========  ===================  ===================
+Corner     differential (ns)    common mode (ns)
+=========  ===================  ===================
+tt         1023                 1164
+ss_cold    1181                 1316
+ss_hot     957                  1014
+ff_cold    978                  1156
+ff_hot     915                  956
+=========  ===================  ===================
+
+Times count from the end of the ramp, when the supply is valid. The trim
+therefore needs rst_n released at least 1.32 us after the supply is valid.
+The co-simulated benches take that time as the parameter release, and the cal
+bench releases rst_n exactly 1.32 us after its ramp at every corner.
+
+A gain change with the DAC carrying a large current rings for about 200 ns
+before it is within 0.1 mV (cal_5mv at ss_cold, 0 to 15 with a 5 mV input
+offset), although it is within 10 mV in under 50 ns. The wait after release is
+now four periods (SETTLE_PERIODS = 4). With the two synchroniser periods and
+the period that raises busy, the first decision comes 350 ns after release,
+and the search ends 650 ns after it (cal_time, at most 2000 ns). The output
+LSB at code 15 is about 30 mV, so a step that has settled to 1 mV does not
+move a decision. `make logic` passes with the new wait (83 cases, no failure,
+and no unknown output in the reset test). The testbench's mid-search resets
+now count from the wait instead of fixed times.
+
+THD after the trim
+------------------
+The cal bench now plays a 5 MHz tone after the trim, so thd_mismatch holds
+the THD of each trimmed mismatch sample. Before the transient, an op and an
+ac analysis of the same sample at 5 MHz, with the logic still in reset (gain
+code 15, DAC at mid-scale), size the tone for 400 mVppd at the output. The
+supplies carry a dc value for that op and a ramp for the transient. After the
+offset windows the tone plays through the 200 ohm sources at code 15. It
+settles for 100 ns, and the post script takes THD from the last two whole
+periods with the thd bench's own measurement (figures.thd_dbc). The bench also
+prints the swing it reached (out_vppd_mv). There is no second pass for the
+chain's compression, so the swing lands a little under 400 mVppd.
+
+==========  ==========  ============  ===============
+Corner      vdd (V)     thd (dBc)     swing (mVppd)
+==========  ==========  ============  ===============
+tt          1.2         -46.24        394.5
+ss_cold     1.08        -49.44        396.3
+==========  ==========  ============  ===============
+
+Both runs have no mismatch. ``signoff sim signoff/tulvga.toml cal --corner
+ss_cold --samples 2`` ran the first two mismatch samples as well. They gave
+-46.76 and -48.54 dBc at 400.8 and 396.2 mVppd, with residuals of 284 and
+215 uV. Both swings lie within 1% of 400 mVppd, so the tone sized from each
+sample's own ac gain fits its transient. The thd bench now uses the same settings as the
+cal bench (2 ns largest step, 100 ns of settling, two periods). Against its
+old settings (0.2 ns, 400 ns, four periods), the figure moved from -45.43 to
+-45.42 dBc at tt and from -42.07 to -42.08 dBc at ff_hot, both at 1.08 V. On
+the cal bench's record at ss_cold, one and two periods gave the same figure
+within 0.001 dB.
+
+CI time
+-------
+CI took 52 to 69 minutes on 8 cores. Most of it went to transients that ran
+with a 0.2 ns largest step (ngspice's default when tran gives no tmax is the
+output step), over waits that the circuit did not need. Each transient now
+has a largest step from the chain's time constant (2 ns against about 2.3 ns
+at 70 MHz, 0.25 ns where a settling time is read to a fraction of a
+nanosecond), saves only the nodes it reads, and lasts only as long as its
+figure needs. No limit, corner, row or sample count changed.
+
+The table gives the CPU time of one run at tt (cal at ss_cold, where 40 of its
+45 runs are), from /usr/bin/time on ``signoff sim ... --samples 0``. The
+earlier figures of cal, dac, ac, thd, gain_step, power, stability, noise and
+dac_loop come from a quiet machine. Every other figure was measured here
+while two other jobs loaded the machine, which reads up to about 1.45 times
+high (cal at tt took 338 s here against 233 s quiet). The same cal run at
+ss_cold took 73 to 128 s as the load changed, so the after column is the
+lower end of what a loaded machine gives. Runs count the planted
+faults (vga_mirror_k1 reruns ac, dac_bit4_as_bit3 the model and
+keep_rule_inverted the logic bench, each at every corner it has) and the ac
+runs at both supply ends.
+
+=====================  ====  ==========  =========  ============  ===========
+Bench                  Runs  Before (s)  After (s)  Before (min)  After (min)
+=====================  ====  ==========  =========  ============  ===========
+cal                    45    233         73         175           55
+dac                    45    21          18         16            13.5
+ac                     20    17          17         5.7           5.7
+cal_5mv                5     547         98         46            8.2
+function               6     360         71         36            7.1
+thd                    5     91          20         7.6           1.7
+gain_step              5     85          22         7.1           1.8
+power                  5     48          7          4.0           0.6
+stability              5     26          26         2.2           2.2
+noise                  5     15          15         1.3           1.3
+dac_loop               5     25          25         2.1           2.1
+model                  10    60          56         10            9.3
+logic                  2     20          6          0.7           0.2
+flow                   1     71          71         1.2           1.2
+stage1_ac              5     5           5          0.4           0.4
+fixed_gain_stage       1     24          24         0.4           0.4
+test, rtl, rules       1     41          41         0.7           0.7
+total                                                    317           111
+=====================  ====  ==========  =========  ============  ===========
+
+The fixed_gain_stage line holds its DRC, LVS, extraction and layout fault.
+The flow was timed once, after the change, at 71 s (three threads, 64 s wall).
+The flow still closes with the shorter wait counter: no violation, setup
+slack 19.17 ns and hold slack 0.112 ns.
+
+What changed, bench by bench:
+
+- The co-simulated benches (cal, cal_5mv, function) release rst_n at the
+  parameter release after the supply ramp, and the logic waits 4 periods
+  instead of 28 (see Start-up time and the settle wait). The offset windows of
+  cal and cal_5mv start 250 ns after each gain change and last 100 ns, and the
+  function bench reads the tone's last two periods. In cal and cal_5mv the
+  clock starts four periods before release, because in reset the comparator
+  is off and the clock's edges only slow the run. The function bench keeps
+  the clock from power-up.
+- The thd bench runs each of its two passes for 500 ns (100 ns settling and
+  two periods) instead of 1.2 us at 0.2 ns.
+- The gain_step bench steps at 50 ns and 350 ns instead of 300 and 700 ns,
+  with a 0.25 ns largest step and a 1 mV grid for the null.
+- The power bench averages two clock periods after two from the op.
+- The DAC's null sweeps use a 1 mV grid, which moves dac_range by 0.001 mV.
+- The model bench's comparator and VGA step decks get a 0.25 ns largest step.
+
+Figures before and after, at the corners run (before from the committed
+benches, the README's sign-off table or a run of the earlier benches):
+
+====================================  =========  ==========  ==========
+Figure                                Corner     Before      After
+====================================  =========  ==========  ==========
+cal.search_ns                         tt         1849.7      649.7
+cal.residual_uv                       tt         99.69       99.70
+cal.offset_code0_mv                   tt         1.051       1.049
+cal.offset_code7_mv                   tt         3.566       3.566
+cal.gain15_db                         tt         36.224      36.224
+cal.residual_uv                       ss_cold    90.385      90.388
+cal.offset_code0_mv                   ss_cold    0.9925      0.9923
+cal.offset_code7_mv                   ss_cold    3.3651      3.3651
+cal.gain15_db                         ss_cold    36.543      36.543
+cal_5mv.powerup_residual_uv           tt         133.92      134.49
+cal_5mv.regain_residual_uv            tt         134.54      134.54
+cal_5mv.powerup_residual_uv           ss_cold    82.06       82.33
+cal_5mv.regain_residual_uv            ss_cold    82.26       82.26
+function.tone_gain_db                 tt         36.213      36.213
+function.outp_error_mv                tt         5.50        5.42
+function.outn_error_mv                tt         -0.94       -1.02
+function.tone_gain_db                 ss_cold    36.550      36.548
+function.outp_error_mv                ss_cold    -15.84      -15.91
+function.outn_error_mv                ss_cold    -21.90      -21.97
+thd.thd_dbc                           tt         -45.43      -45.42
+thd.thd_dbc                           ff_hot     -42.07      -42.08
+gain_step.settle_ns                   tt         39.16       39.35
+gain_step.settle_ns                   ff_hot     43.47       43.40
+power.power_mw                        tt         3.646       3.646
+power.power_mw                        ff_hot     4.30        4.295
+dac.range_mv                          tt         14.887      14.886
+dac.range_mv                          ss_cold    14.61       14.61
+dac.mid_step_mv                       tt         32.136      32.136
+model.comparator_offset_uv            tt         4.738       4.778
+model.comparator_delay_ns             tt         4.173       4.135
+model.gain_settle_ns                  tt         3.893       3.921
+model.kick_residue_uv                 tt         0.0741      0.0741
+====================================  =========  ==========  ==========
+
+function.works stayed 1 at both corners, and the model's gain, bandwidth, DAC
+and DNL figures did not move at tt or ff_hot (35.215 dB, 59.87 MHz, 558.6 uV
+and 0.026 LSB at ff_hot). Every change is within 3% of its row's margin. The
+cal bench's offset before the trim is now read just before the clock edge
+that precedes the first decision, as it was at 1750 ns, and moved from -98.60
+to -98.75 uV at tt and from -87.53 to -87.72 uV at ss_cold. Read 0.4 ns after that edge, it caught the comparator's
+reset kick and gave -112.3 uV.
+A first version of the cal bench set code 6 where it meant code 7, which
+showed as a 0.34 mV change of the code-7 offset. It was found by holding each
+code for a microsecond on a scratch copy, and fixed.

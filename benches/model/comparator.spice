@@ -25,7 +25,7 @@ xcomp inp inn clk en dec vdd 0 strongarm_comparator
 cdec dec 0 5f
 
 .control
-tran 0.05n 2750n
+tran 0.05n 2750n 0 0.25n
 let sensed = v(inp)-v(inn)
 let kick_p = v(inp)-v(sp)
 let kick_n = v(inn)-v(sn)

@@ -39,7 +39,7 @@ cop outp 0 200f
 con outn 0 200f
 
 .control
-tran 0.1n 500n
+tran 0.1n 500n 0 0.25n
 let out = v(outp)-v(outn)
 wrdata vga_step.txt out
 .endc
