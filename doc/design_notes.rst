@@ -681,7 +681,10 @@ What changed, bench by bench:
 - The gain_step bench steps at 50 ns and 350 ns instead of 300 and 700 ns,
   with a 0.25 ns largest step and a 1 mV grid for the null.
 - The power bench averages two clock periods after two from the op.
-- The DAC's null sweeps use a 1 mV grid, which moves dac_range by 0.001 mV.
+- The DAC's null sweeps use a 1 mV grid, which moves dac_range by 0.001 mV,
+  and the bench reads the headroom and the code-32 output from one op. Each
+  op of the chain takes about 5 s, because ngspice falls back on gmin
+  stepping, so two ops instead of three save about 7% of the run.
 - The model bench's comparator and VGA step decks get a 0.25 ns largest step.
 
 Figures before and after, at the corners run (before from the committed
