@@ -49,8 +49,8 @@ let out = v(outp) - v(outn)
 let code = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5))/(v(vdd) + 1e-9)
 meas tran t_done when v(done)=0.6 rise=1
 let search_ns = (t_done - release_at - 0.2e-9)*1e9
-* offset before the trim, just before the clock edge that precedes the first
-* decision, where the comparator's last kick has decayed
+* offset before the trim, just before a rising edge in the settle wait, where
+* the comparator's last kick has decayed
 let before_at = release_at + 299.5e-9
 meas tran trim_code find code at=$&after
 meas tran before find out at=$&before_at

@@ -578,7 +578,7 @@ A gain change with the DAC carrying a large current rings for about 200 ns
 before it is within 0.1 mV (cal_5mv at ss_cold, 0 to 15 with a 5 mV input
 offset), although it is within 10 mV in under 50 ns. The wait after release is
 now four periods (SETTLE_PERIODS = 4). With the two synchroniser periods and
-the period that raises busy, the first decision comes 350 ns after release,
+the period that raises busy, the first decision comes 400 ns after release,
 and the search ends 650 ns after it (cal_time, at most 2000 ns). The output
 LSB at code 15 is about 30 mV, so a step that has settled to 1 mV does not
 move a decision. `make logic` passes with the new wait (83 cases, no failure,
@@ -609,8 +609,9 @@ Both runs have no mismatch. ``signoff sim signoff/tulvga.toml cal --corner
 ss_cold --samples 2`` ran the first two mismatch samples as well. They gave
 -46.76 and -48.54 dBc at 400.8 and 396.2 mVppd, with residuals of 284 and
 215 uV. Both swings lie within 1% of 400 mVppd, so the tone sized from each
-sample's own ac gain fits its transient. The thd bench now uses the same settings as the
-cal bench (2 ns largest step, 100 ns of settling, two periods). Against its
+sample's own ac gain fits its transient. The thd bench now uses the same
+settings as the cal bench (2 ns largest step, 100 ns of settling, two
+periods). Against its
 old settings (0.2 ns, 400 ns, four periods), the figure moved from -45.43 to
 -45.42 dBc at tt and from -42.07 to -42.08 dBc at ff_hot, both at 1.08 V. On
 the cal bench's record at ss_cold, one and two periods gave the same figure
@@ -730,10 +731,10 @@ model.kick_residue_uv                 tt         0.0741      0.0741
 function.works stayed 1 at both corners, and the model's gain, bandwidth, DAC
 and DNL figures did not move at tt or ff_hot (35.215 dB, 59.87 MHz, 558.6 uV
 and 0.026 LSB at ff_hot). Every change is within 3% of its row's margin. The
-cal bench's offset before the trim is now read just before the clock edge
-that precedes the first decision, as it was at 1750 ns, and moved from -98.60
+cal bench's offset before the trim is now read just before a rising clock
+edge in the settle wait, as it was at 1750 ns, and moved from -98.60
 to -98.75 uV at tt and from -87.53 to -87.72 uV at ss_cold. Read 0.4 ns after that edge, it caught the comparator's
-reset kick and gave -112.3 uV.
+kick and gave -112.3 uV at tt.
 A first version of the cal bench set code 6 where it meant code 7, which
 showed as a 0.34 mV change of the code-7 offset. It was found by holding each
 code for a microsecond on a scratch copy, and fixed.
