@@ -603,9 +603,10 @@ Corner      vdd (V)     thd (dBc)     swing (mVppd)
 ==========  ==========  ============  ===============
 tt          1.2         -46.24        394.5
 ss_cold     1.08        -49.44        396.3
+ff_hot      1.32        -44.03        391.5
 ==========  ==========  ============  ===============
 
-Both runs have no mismatch. ``signoff sim signoff/tulvga.toml cal --corner
+These runs have no mismatch. ``signoff sim signoff/tulvga.toml cal --corner
 ss_cold --samples 2`` ran the first two mismatch samples as well. They gave
 -46.76 and -48.54 dBc at 400.8 and 396.2 mVppd, with residuals of 284 and
 215 uV. Both swings lie within 1% of 400 mVppd, so the tone sized from each
