@@ -4,7 +4,6 @@
 * rst_n is released {release} after the supply is valid, the least time the
 * trim needs (the datasheet's start-up sequence)
 .param ramp=200n
-.param release=1.32u
 .param release_at={ramp + release}
 
 * The clock starts four periods before release. In reset the comparator is

@@ -3,7 +3,6 @@
 
 * rst_n is released {release} after the supply is valid, as in the cal bench
 .param ramp=200n
-.param release=1.32u
 .param release_at={ramp + release}
 .param clock_start={release_at - 200n}
 

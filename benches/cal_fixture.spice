@@ -3,6 +3,10 @@
 .include "$ROOT/benches/offset_search_cosim.spice"
 .include "$ROOT/benches/bias_source.spice"
 
+* least time from a valid supply to rst_n release that the trim needs (the
+* common mode at ss_hot is the last to settle, benches/startup.spice)
+.param release=1.55u
+
 * supply and vcm ramp up together over {ramp}, and the bias mirror follows.
 * The dc values serve an op or ac analysis of the powered chain.
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})

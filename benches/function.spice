@@ -3,7 +3,6 @@
 
 * 1 us supply ramp, and rst_n released {release} after it, as in the cal bench
 .param ramp=1u
-.param release=1.32u
 .param release_at={ramp + release}
 .param clock_start=0
 
