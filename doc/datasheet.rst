@@ -126,12 +126,19 @@ Start-up and calibration
 ------------------------
 
 Supply, the three bias currents and vcm must be valid, and the inputs held at
-their common mode, when rst_n is released. The sequence then runs on its own:
+their common mode, when rst_n is released. The chain needs 1.55 us from a
+valid supply to settle for the trim, so rst_n must stay low for at least that
+long after vdd reaches its range. The slowest part is the VGA's bias line (40
+pF of gates charged from its 10 uA pin), whose output common-mode reference
+and cascode gate hang on it. At ss_hot the output common mode comes within 10
+mV of its final level 1.52 us after the supply, and the differential output
+within 0.1 mV after 1.28 us. The sequence then runs on its own:
 
 1. A two-flop synchroniser releases the search's reset on the second rising
    clock edge.
 2. busy rises. The DAC sits at mid-scale and the gain pins are held at code 15
-   for 28 clock periods, while the DAC's reference line settles.
+   for 4 clock periods, so that a reset during operation lets its gain and DAC
+   steps settle.
 3. Six decisions, one a period, set code[5:0] MSB first. The code changes on
    the rising edge, the output settles for half a period, the comparator
    decides in the low phase and the search reads dec on the next rising edge.
@@ -139,8 +146,9 @@ their common mode, when rst_n is released. The sequence then runs on its own:
 4. The half cell is steered, done rises and busy falls. That disables the
    comparator, which then adds no kick, and the gain pins follow gain_in.
 
-The search ends at most 1850 ns after the release when rst_n is released
-just after a rising edge, which is the worst phase (cal_time row). One trim
+The search ends at most 650 ns after the release when rst_n is released just
+after a rising edge, which is the worst phase (cal_time row). The cal bench
+releases rst_n exactly 1.55 us after its supply ramp at every corner. One trim
 serves every gain code, because the DAC's unit current follows the VGA's
 transconductance (trim_offset rows). Asserting rst_n again starts a new trim.
 

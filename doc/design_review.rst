@@ -7,8 +7,11 @@ to R11, then S1 and S2). After the first whole chain landed, its netlists,
 benches and logic were read and calculated against the specification in the
 same way, and its corners were rerun with one setting moved at a time
 (supply, process, resistor corner, temperature), which gave rows T1 to T9.
-Each row names the test or run that covers it, or says plainly that none is
-built yet.
+The design with the fixed-gain stage drawn, the model and the logic was read
+again with its DRC logs and two small test layouts run through the kit's
+deck (rows U1 to U9), and the plan for the work after the first build was
+recalculated (rows V1 to V8). Each row names the test or run that covers it,
+or says plainly that none is built yet.
 
 .. list-table::
    :header-rows: 1

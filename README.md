@@ -116,7 +116,9 @@ short: the chip supplies three 10 uA bias currents from PMOS sources on vdd,
 vcm at 0.7 V and the 20 MHz clock, and the output common mode sits 0.52 V
 below vdd so that the gain does not move with the supply. During the search
 the logic drives the gain pins to code 15, and it passes the user's code on
-once done is high. Supply, bias and vcm must be valid when rst_n is released.
+once done is high. Supply, bias and vcm must be valid when rst_n is released,
+and rst_n must stay low for at least 1.55 us after the supply is valid,
+because the chain's common mode takes that long to settle at ss_hot.
 
 A change of the gain code settles like the signal path. The DAC's line does
 not move with the code: its cells' groups are switched in their drains, and
