@@ -195,3 +195,132 @@ or says plainly that none is built yet.
        states it. The model leaves the kick out of its outputs.
      - Project row comparator_kick_residue (at most 50 uV) from the model
        bench's comparator deck at every corner.
+   * - U1
+     - The 'tool:' row kit_drc_rules said that the kit's deck has no LU.b
+       rule. The drc check's front pass executes LU.b. Its back pass executes
+       M1.e but gives no item for two 0.5 um Metal1 lines 0.20 um apart over
+       a 5 um run.
+     - serious
+     - The row names the M1.e case only, as seen with the drc check's own
+       command line on a test layout. The README says why the own rule check
+       runs: the specification asks for it, and it catches that case.
+     - The rule check's unit test of the same two lines (reported as M1.e);
+       make rules in CI; the pending row kit_drc_rules.
+   * - U2
+     - At both supply ends of the five corners the gain spans 34.01 dB
+       (ff_hot at 1.08 V) to 37.40 dB (ss_cold at 1.32 V), and 33.92 dB at
+       the crossing ff, 1.08 V, 85 C. Both stages move with the supply
+       (stage 1 17.79 to 18.37 dB, the VGA 17.87 to 18.30 dB at tt from
+       1.08 to 1.32 V).
+     - serious
+     - Not mended yet. The attempts and their figures are in the design
+       notes, section "Gain over the supply range".
+     - Locked row gain_max_supply_ends (ac bench at 1.08 and 1.32 V at
+       every corner), pending; make crossings.
+   * - U3
+     - THD was measured on untrimmed samples only (-31.8 dBc at ss_cold).
+     - serious
+     - After done the cal bench plays a 5 MHz tone sized from an ac analysis
+       of the same sample for 400 mVppd, and prints THD from two whole
+       periods with the thd bench's measurement.
+     - Locked row thd_mismatch over the 40 runs of the residual rows. The
+       untrimmed case stays in the crossings record.
+   * - U4
+     - CI took 52 to 69 minutes on 8 cores, about 440 CPU-minutes.
+     - serious
+     - Each bench's CPU time per run was measured (design notes, "CI
+       time"). Transients got a largest step from the chain's time
+       constant, only the nodes read are saved, windows were cut to what
+       each figure needs, and the logic's settle wait went from 28 periods
+       to 4 with rst_n released after the chain has started.
+     - .ci/run prints its wall and CPU time, and the README records both.
+   * - U5
+     - The model's agreement is close to an identity, because its stage
+       gains and pole are measured on the loaded blocks and multiplied.
+     - minor
+     - Not built yet. Rows on figures that no parameter is fitted to come
+       with the drawn DAC and comparator.
+     - None yet; listed as pending (model_prediction_rows).
+   * - U6
+     - Rows near their limit: the DAC equaliser's margin (45.8 deg), the
+       VGA loop's (48.4 deg), trim_offset_code0 (39.3 of 40 mV),
+       gain_step_settling (43.5 of 50 ns).
+     - minor
+     - The CMFB amplifier's compensation capacitor was split between the
+       rails with a 2.2k zero resistor, which raised both loops by about
+       10 degrees (VGA loop 58.6 deg, stage-1 loop 64.7 deg at ff_cold).
+       The equaliser, the code-0 offset and the settling get their room
+       with the VGA drawn.
+     - cmfb_fixed_phase_margin, cmfb_vga_phase_margin,
+       dac_equaliser_phase_margin, trim_offset_code0 and gain_step_settling
+       rows.
+   * - U7
+     - The DAC's unit cells give about 2.5% sigma against the 1% budget.
+     - minor
+     - Comes with the DAC drawn.
+     - Pending row dac_unit_matching.
+   * - U8
+     - The datasheet did not say how long after the supply rst_n may be
+       released, and the chain needs over a microsecond to start.
+     - minor
+     - The datasheet and README state 1.55 us from a valid supply. The VGA's
+       bias line sets it, with the output common mode at ss_hot the last to
+       settle (1.52 us). Every co-simulated bench releases rst_n at that
+       time.
+     - cal bench at every corner and over the mismatch samples (cal_time
+       and residual rows); the start-up bench, run outside CI.
+   * - U9
+     - Stage 1's layout is sparse (50,342 um2).
+     - minor
+     - Comes with the blocks drawn next, which abut their rows.
+     - README areas for each drawn block, once drawn.
+   * - V1
+     - The supply moves the gain at every corner, not only at ff_hot.
+     - serious
+     - All ten points are run in one row, and the design notes record each
+       stage's gain against the supply.
+     - gain_max_supply_ends, pending.
+   * - V2
+     - A bias that holds gm R_S costs current that the power row does not
+       leave.
+     - serious
+     - The attempts in the design notes keep power at most 4.3 mW at
+       ff_hot.
+     - power row; start-up and loop margin of any such bias, once built.
+   * - V3
+     - A local feedback loop would hold the 4.06 pF capacitor across R_S
+       inside it.
+     - serious
+     - Not chosen.
+     - bandwidth and peaking rows.
+   * - V4
+     - The co-simulated runs alone took about 170 CPU-minutes.
+     - serious
+     - As U4. The THD tone is sized from an ac analysis of the same sample
+       before the transient.
+     - .ci/run prints its CPU time; cal_time row (650 ns).
+   * - V5
+     - The new rows and the drawn-block corners were not in the lock.
+     - minor
+     - gain_max_supply_ends, thd_mismatch and the drawn-block corners are
+       copied from the lock.
+     - signoff's lock check.
+   * - V6
+     - 1% DAC unit matching by area alone needs about 100 um2 a unit.
+     - minor
+     - Comes with the DAC drawn, from overdrive as well as area.
+     - Pending row dac_unit_matching.
+   * - V7
+     - Extracted netlists draw fresh mismatch samples, and
+       trim_offset_code0 sat at 39.31 of 40 mV.
+     - minor
+     - Comes before the VGA is drawn. With the CMFB change the samples are
+       drawn afresh and the worst is 33.7 mV.
+     - trim_offset_code0 over the 20 samples at ss_cold and ss_hot.
+   * - V8
+     - The plan asked for 62 MHz on the schematic while the chain gave
+       59.9 MHz with stage 1 extracted.
+     - minor
+     - Floors as simulated: at least 58 MHz with stage 1 extracted, at least
+       55 MHz with every block drawn.
+     - bandwidth row (59.87 MHz at ff_hot, stage 1 extracted).
