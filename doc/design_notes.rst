@@ -826,3 +826,60 @@ kick and gave -112.3 uV at tt.
 A first version of the cal bench set code 6 where it meant code 7, which
 showed as a 0.34 mV change of the code-7 offset. It was found by holding each
 code for a microsecond on a scratch copy, and fixed.
+
+Gain over the supply range
+--------------------------
+The gain at code 15 must stay within 34.5 to 37.5 dB at both supply ends of
+every corner (gain_max_supply_ends). With stage 1 extracted, the sign-off run
+gives these figures, in dB, the same as before the CMFB change:
+
+=========  ======  ======
+Corner     1.08 V  1.32 V
+=========  ======  ======
+tt         35.66   36.67
+ss_cold    36.55   37.40
+ss_hot     34.83   36.21
+ff_cold    36.03   36.85
+ff_hot     34.01   35.22
+=========  ======  ======
+
+The supply moves both stages, not stage 1 alone. At tt the ac bench gives
+17.79 / 18.12 / 18.37 dB for stage 1 and 17.87 / 18.11 / 18.30 dB for the
+VGA at 1.08 / 1.2 / 1.32 V. Temperature and the MOS corner then add the
+1/gm share of each stage's denominator, which is largest at ff and 85 C.
+
+The work went in three steps, each run on scratch copies of both stages
+with the ac bench at the ten points and at the five crossings of the
+crossings configuration, on the schematic and with the CMFB amplifier as it
+was before its compensation was split:
+
+1. Single parts of the stages changed one at a time, run at tt, ss_hot
+   and ff_hot at both supply ends, left the ff_hot point at 1.08 V between
+   34.15 and 34.67 dB.
+2. Sizings of the topology below spanned 34.14 to 35.90 dB, then 34.74 to
+   36.22 dB and 35.53 to 36.94 dB at the ten points as R_L and the
+   capacitor across R_S were resized. The crossings gave 33.99 to 35.55,
+   34.45 to 36.05 and 35.19 to 36.82 dB.
+3. The latest sizing spans 35.48 dB (ff_hot, 1.08 V) to 36.84 dB
+   (ss_hot, 1.32 V) at the ten points and 35.24 dB (ff, 1.08 V, 85 C) to
+   36.67 dB at the crossings, with at least 65.1 MHz of bandwidth, at most
+   0.51 dB of peaking and 4.18 mW at ff_hot, all on the schematic.
+
+The topology of the last two steps:
+
+- The controlled sinks of both stages feed the source of their fixed
+  sink's cascode instead of the output, so their drain no longer loads the
+  output and the cascode holds their V_DS.
+- Stage 1's load has two NMOS diodes from the outputs to a common node that
+  a small sink on the bias line pulls down. Their 1/gm is in parallel with a
+  much larger R_L, so the load follows the pair's 1/gm over temperature and
+  corner, and the gain follows a ratio of two gm's.
+- The VGA's fixed-sink cascode gate comes from a weak-inversion PMOS mirror
+  instead of a replica of the output cascode.
+
+This is not in the design yet. Stage 1 changes enough that it must be drawn
+again (new devices, a four times longer R_L) and extracted before its
+figures count, and the other rows (THD, noise, stability, the trim over
+mismatch, start-up) must be run on it at every corner. Until then
+gain_max_supply_ends stays on the pending list with the drawn design's
+34.01 dB.
