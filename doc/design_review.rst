@@ -284,8 +284,9 @@ or says plainly that none is built yet.
      - A bias that holds gm R_S costs current that the power row does not
        leave.
      - serious
-     - The attempts in the design notes keep power at most 4.3 mW at
-       ff_hot.
+     - No servoed bias was chosen. The latest candidate in the design notes
+       tracks gm with a diode load instead and draws 4.18 mW at ff_hot on
+       the schematic.
      - power row; start-up and loop margin of any such bias, once built.
    * - V3
      - A local feedback loop would hold the 4.06 pF capacitor across R_S
