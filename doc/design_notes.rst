@@ -848,10 +848,10 @@ The supply moves both stages, not stage 1 alone. At tt the ac bench gives
 VGA at 1.08 / 1.2 / 1.32 V. Temperature and the MOS corner then add the
 1/gm share of each stage's denominator, which is largest at ff and 85 C.
 
-The work went in three steps, each run on scratch copies of both stages
-with the ac bench at the ten points and at the five crossings of the
-crossings configuration, on the schematic and with the CMFB amplifier as it
-was before its compensation was split:
+The work went in four steps. The first three were run on scratch copies of
+both stages with the ac bench at the ten points and at the five crossings
+of the crossings configuration, on the schematic and with the CMFB
+amplifier as it was before its compensation was split:
 
 1. Single parts of the stages changed one at a time, run at tt, ss_hot
    and ff_hot at both supply ends, left the ff_hot point at 1.08 V between
@@ -877,9 +877,46 @@ The topology of the last two steps:
 - The VGA's fixed-sink cascode gate comes from a weak-inversion PMOS mirror
   instead of a replica of the output cascode.
 
-This is not in the design yet. Stage 1 changes enough that it must be drawn
-again (new devices, a four times longer R_L) and extracted before its
-figures count, and the other rows (THD, noise, stability, the trim over
-mismatch, start-up) must be run on it at every corner. Until then
+4. The latest sizing was drawn (layout/fixed_gain_stage.py with the diode
+   pair, its sink and the nine-segment R_L; DRC clean, LVS matched, 47,748
+   um2) and run through ``make signoff`` with stage 1 extracted and the
+   split CMFB compensation. The stage-1 loop's margin first fell to 46.9
+   deg at ff_cold (its unity-gain frequency rose from 9.3 to 12.4 MHz,
+   because the diode pair on its fixed tail adds no common-mode
+   conductance and R_L is nine times larger, so the output pole fell near
+   the crossover). The translator's diode, 4 um instead of 3 um (mirror
+   ratio 4), gave 58.6 deg. A 8.4k translator resistor gave 65.5 deg but
+   moved the gain at ff_hot and 1.08 V from 35.32 to 34.90 dB. There
+   (op of the ac bench) cmctrl sat at 0.568 V against 0.651 V with the 5k
+   resistor and the 3 um diode, the loop held the mid common mode 36 mV
+   above cmref instead of 11 mV, and stage 1's gain was 0.47 dB lower; the
+   CMFB amplifier's output is near the low end of its range there. With
+   the 4 um diode and the 5k resistor the ten points span 35.32 dB
+   (ff_hot, 1.08 V) to 36.76 dB (ss_hot, 1.32 V), the bandwidth is at
+   least 61.3 MHz at the ten points, the power at most 4.11 mW, and
+   every row of the five corners is met except thd_mismatch: 9 of the 40
+   trimmed samples are above -40 dBc, the worst -27.19 dBc at ss_cold
+   sample 1. The residual offset stays at most 297 uV, so the trim works.
+
+   Cause: the diode pair is a differential pair on a 6.4 uA tail, and the
+   mismatch of stage 1's 320 uA branches (mirrors, sinks, tails) gives an
+   offset current that the DAC, which trims the output, does not take out
+   of stage 1. In ss_cold sample 1 the stage-1
+   output sits 42.7 mV off balance (op of that run), the pair is steered
+   far to one side, its gm falls and R_L takes over: the code-15 gain of
+   the 40 samples spreads from 36.18 to 38.04 dB, and the samples with the
+   highest gain have the worst THD. By hand, a tail large enough for three
+   sigma of offset current (about 2 uA sigma from the mirrors' area) needs
+   the diodes in strong inversion for the same gm,
+   which their gate-source voltage leaves no room for at 1.08 V (the
+   output common mode is 0.61 V at ss_cold).
+
+Stage 1 stays as drawn before, with its resistive load, and
 gain_max_supply_ends stays on the pending list with the drawn design's
-34.01 dB.
+34.01 dB. The VGA's part of the candidate alone (sinks into the cascode
+sources, the mirror-fed cascode gate, R_L 6.4k) with the drawn stage 1
+spans 33.49 to 36.85 dB on the ten points (schematic VGA), so it does not
+go in either. A load that tracks 1/gm must do so without a tail that
+mismatch can steer, or stage 1's branch offset must come down several
+times (longer, larger mirrors, which lower the mirror pole); neither is
+built yet.

@@ -213,8 +213,12 @@ or says plainly that none is built yet.
        (stage 1 17.79 to 18.37 dB, the VGA 17.87 to 18.30 dB at tt from
        1.08 to 1.32 V).
      - serious
-     - Not mended yet. The attempts and their figures are in the design
-       notes, section "Gain over the supply range".
+     - Not mended. Four attempts and their figures are in the design
+       notes, section "Gain over the supply range". The last, a
+       gm-tracking diode load in stage 1, was drawn and met the ten points
+       (35.32 to 36.76 dB extracted) but failed THD after the trim on
+       mismatch samples (-27.19 dBc), because stage 1's offset current
+       steers the diode pair, so it did not go in.
      - Locked row gain_max_supply_ends (ac bench at 1.08 and 1.32 V at
        every corner), pending; make crossings.
    * - U3
@@ -284,9 +288,9 @@ or says plainly that none is built yet.
      - A bias that holds gm R_S costs current that the power row does not
        leave.
      - serious
-     - No servoed bias was chosen. The latest candidate in the design notes
-       tracks gm with a diode load instead and draws 4.18 mW at ff_hot on
-       the schematic.
+     - No servoed bias was chosen. The drawn diode-load attempt in the
+       design notes tracked gm with a load instead and drew 4.11 mW at
+       ff_hot; it did not go in (THD over mismatch).
      - power row; start-up and loop margin of any such bias, once built.
    * - V3
      - A local feedback loop would hold the 4.06 pF capacitor across R_S
