@@ -1,6 +1,6 @@
 .. Written by scripts/datasheet.py. Do not edit.
 
-Figures from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fresh clone, 3861 s on 8 cores, SIGNOFF PASS on both configurations).
+Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 UTC on 8 cores (SIGNOFF PASS on fixed_gain_stage, SIGNOFF OPEN on tulvga with only the pending gain_max_supply_ends missed).
 
 .. list-table::
    :header-rows: 1
@@ -87,14 +87,14 @@ Figures from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fres
    * - thd
      - THD at 400 mVppd output, 5 MHz, maximum gain, 1.08 V
      - dBc
-     - -45.43
-     - -49.29
-     - -44.91
-     - -45.35
-     - -42.07
-     - -42.07
-     - -45.43
-     - -49.29
+     - -45.40
+     - -49.25
+     - -44.89
+     - -45.31
+     - -41.95
+     - -41.95
+     - -45.40
+     - -49.25
      - at most -40
      - extracted
    * - noise
@@ -136,69 +136,95 @@ Figures from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fres
      - 17.77
      - at least 10
      - extracted
+   * - gain_max_supply_ends
+     - gain at maximum code at both ends of the supply range, at each corner's process, passives and temperature
+     - dB
+     - 36.67
+     - 37.40
+     - 34.83
+     - 36.85
+     - 34.01
+     - 34.01
+     - 36.67
+     - 36.67
+     - at least 34.5 and at most 37.5
+     - extracted
+   * - thd_mismatch
+     - THD at 400 mVppd output, 5 MHz, maximum gain, after the trim, over mismatch
+     - dBc
+     -  
+     - -45.83
+     - -43.99
+     -  
+     -  
+     - -43.99
+     -  
+     - -45.83
+     - at most -40
+     - extracted
    * - cal_time
      - calibration search time after reset release
      - ns
-     - 1850
-     - 1850
-     - 1850
-     - 1850
-     - 1850
-     - 1850
-     - 1850
-     - 1850
+     - 649.7
+     - 649.7
+     - 649.7
+     - 649.7
+     - 649.7
+     - 649.7
+     - 649.7
+     - 649.7
      - at most 2000
      - extracted
    * - offset_residual
      - residual input-referred offset after trim, with the comparator's offset
      - uV
      -  
-     - 358.0
-     - 319.6
+     - 331.1
+     - 327.3
      -  
      -  
-     - 358.0
+     - 331.1
      -  
-     - 319.6
+     - 327.3
      - at most 1000
      - extracted
    * - offset_residual_stretch
      - residual input-referred offset after trim, stretch
      - uV
      -  
-     - 358.0
-     - 319.6
+     - 331.1
+     - 327.3
      -  
      -  
-     - 358.0
+     - 331.1
      -  
-     - 319.6
+     - 327.3
      - at most 500 (stretch)
      - extracted
    * - cmfb_fixed_phase_margin
      - phase margin of the fixed-gain stage's common-mode loop
      - deg
-     - 63.26
-     - 68.11
-     - 70.82
-     - 55
-     - 61.77
-     - 55
-     - 63.26
-     - 70.82
+     - 73.12
+     - 79.29
+     - 80.11
+     - 64.70
+     - 69.30
+     - 64.70
+     - 73.12
+     - 80.11
      - at least 45
      - extracted
    * - cmfb_vga_phase_margin
      - phase margin of the VGA stage's common-mode loop
      - deg
-     - 57.41
-     - 62.25
-     - 65.46
-     - 48.41
-     - 52.87
-     - 48.41
-     - 57.41
-     - 65.46
+     - 67.33
+     - 72.50
+     - 74.60
+     - 58.65
+     - 61.51
+     - 58.65
+     - 67.33
+     - 74.60
      - at least 45
      - extracted
    * - model_gain
@@ -256,27 +282,27 @@ Figures from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fres
    * - flow_setup_slack
      - worst setup slack, slow and fast corners, 5% derate
      - ns
-     - 19.12
+     - 19.17
      -  
      -  
      -  
      -  
-     - 19.12
-     - 19.12
-     - 19.12
+     - 19.17
+     - 19.17
+     - 19.17
      - at least 0
      - extracted (routed)
    * - flow_hold_slack
      - worst hold slack, slow and fast corners, 5% derate
      - ns
-     - 0.110
+     - 0.112
      -  
      -  
      -  
      -  
-     - 0.110
-     - 0.110
-     - 0.110
+     - 0.112
+     - 0.112
+     - 0.112
      - at least 0
      - extracted (routed)
    * - bias_pin_room (project)
@@ -309,91 +335,91 @@ Figures from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fres
      - output offset at gain code 0 after one trim at code 15
      - mV
      -  
-     - 39.31
-     - 33.48
+     - 33.71
+     - 30.89
      -  
      -  
-     - 39.31
+     - 33.71
      -  
-     - 33.48
+     - 30.89
      - at most 40
      - extracted
    * - trim_offset_code7 (project)
      - output offset at gain code 7 after one trim at code 15
      - mV
      -  
-     - 19.54
-     - 16.05
+     - 20.21
+     - 16.33
      -  
      -  
-     - 19.54
+     - 20.21
      -  
-     - 16.05
+     - 16.33
      - at most 40
      - extracted
    * - trim_5mv_powerup (project)
      - residual offset of a 5 mV input offset trimmed straight after power-up
      - uV
-     - 133.9
-     - 82.06
-     - 25.65
-     - 53.16
-     - 84.40
-     - 133.9
-     - 133.9
-     - 25.65
+     - 135.0
+     - 82.68
+     - 24.79
+     - 53.13
+     - 83.78
+     - 135.0
+     - 135.0
+     - 24.79
      - at most 1000
      - extracted
    * - trim_5mv_regain (project)
      - residual offset of a 5 mV input offset trimmed straight after a gain change from 0 to 15
      - uV
      - 134.5
-     - 82.26
-     - 25.34
-     - 53.09
-     - 84.42
+     - 82.24
+     - 25.28
+     - 53.04
+     - 84.35
      - 134.5
      - 134.5
-     - 25.34
+     - 25.28
      - at most 1000
      - extracted
    * - dac_equaliser_phase_margin (project)
      - phase margin of the DAC's drain equaliser, worse of gain codes 0 and 15
      - deg
-     - 51.18
-     - 45.80
-     - 58.16
-     - 46.54
-     - 68.92
-     - 45.80
-     - 51.18
-     - 68.92
+     - 51.46
+     - 45.97
+     - 58.40
+     - 46.82
+     - 69.05
+     - 45.97
+     - 51.46
+     - 69.05
      - at least 45
      - extracted
    * - gain_step_settling (project)
      - output within 10 mV of its final value after a gain step 15 to 0 or 0 to 15, trim code 47 nulled
      - ns
-     - 39.16
-     - 34.99
-     - 36.88
-     - 38.03
-     - 43.47
-     - 43.47
-     - 39.16
-     - 34.99
+     - 37.85
+     - 34.39
+     - 35.63
+     - 36.28
+     - 40.90
+     - 40.90
+     - 37.85
+     - 34.39
      - at most 50
      - extracted
    * - dac_mid_step (project)
      - output step from DAC code 31 to 32 at gain code 15, in the sense the search keeps
      - mV
      -  
-     - 21.48
-     - 20.27
+     - 24.24
+     - 22.22
      -  
      -  
-     - 20.27
+     - 22.22
      -  
-     - 21.48
+     - 24.24
      - at least 0
      - extracted
    * - dac_bias_headroom (project)
@@ -568,29 +594,29 @@ Figures from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fres
      - 106.0
      - 106.0
    * - Comparator offset at its input, nominal (uV)
-     - 4.74
-     - 5.12
-     - 4.91
-     - 4.38
+     - 4.79
+     - 5.13
+     - 4.92
      - 4.41
+     - 4.43
    * - Comparator decision delay after the falling clock edge (ns)
+     - 4.13
+     - 5.88
+     - 7.14
+     - 2.75
      - 4.17
-     - 5.94
-     - 7.18
-     - 2.78
-     - 4.22
    * - Comparator kick, peak on one input (mV)
-     - 136.6
-     - 74.45
-     - 76.02
-     - 201.5
+     - 136.7
+     - 74.46
+     - 76.08
+     - 201.6
      - 203.7
    * - Gain-change time constant of the VGA alone (ns)
-     - 3.89
-     - 3.75
-     - 4.33
-     - 3.61
-     - 4.42
+     - 3.81
+     - 3.73
+     - 4.26
+     - 3.55
+     - 4.37
 
 
 .. list-table::
@@ -604,16 +630,16 @@ Figures from the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fres
      - ss_hot largest
      - samples
    * - Offset before trim (uV)
-     - 1444
-     - 3288
+     - 1483
+     - 2849
      - 20
-     - 1471
-     - 3549
+     - 1406
+     - 2927
      - 20
    * - Residual after trim (uV)
-     - 206.1
-     - 358.0
+     - 170.8
+     - 331.1
      - 20
-     - 155.9
-     - 319.6
+     - 148.6
+     - 327.3
      - 20

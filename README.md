@@ -42,7 +42,7 @@ fixed-seed samples at ss_cold and ss_hot.
 
 <!-- results: written by scripts/datasheet.py -->
 
-From the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fresh clone, 3861 s on 8 cores, SIGNOFF PASS on both configurations).
+From the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 UTC on 8 cores (SIGNOFF PASS on fixed_gain_stage, SIGNOFF OPEN on tulvga with only the pending gain_max_supply_ends missed).
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -51,30 +51,32 @@ From the sign-off run of 2026-12-25 at 11:15 UTC (make signoff in a fresh clone,
 | gain_max | dB | 36.24 | 36.55 | 34.83 | 36.85 | 35.22 | at least 34.5 and at most 37.5 | extracted |
 | bandwidth | MHz | 72.09 | 85.23 | 69.33 | 73.18 | 59.87 | at least 50 | extracted |
 | bandwidth_stretch | MHz | 72.09 | 85.23 | 69.33 | 73.18 | 59.87 | at least 100 (stretch) | extracted |
-| thd | dBc | -45.43 | -49.29 | -44.91 | -45.35 | -42.07 | at most -40 | extracted |
+| thd | dBc | -45.40 | -49.25 | -44.89 | -45.31 | -41.95 | at most -40 | extracted |
 | noise | nV/rtHz | 15.16 | 16.01 | 16.01 | 14.35 | 14.35 | at most 18 | extracted |
 | power | mW | 3.65 | 3.01 | 3.19 | 4.15 | 4.30 | at most 4.5 | extracted |
 | dac_range | mV | 14.89 | 14.61 | 15.86 | 14.68 | 17.77 | at least 10 | extracted |
-| cal_time | ns | 1850 | 1850 | 1850 | 1850 | 1850 | at most 2000 | extracted |
-| offset_residual | uV |  | 358.0 | 319.6 |  |  | at most 1000 | extracted |
-| offset_residual_stretch | uV |  | 358.0 | 319.6 |  |  | at most 500 (stretch) | extracted |
-| cmfb_fixed_phase_margin | deg | 63.26 | 68.11 | 70.82 | 55 | 61.77 | at least 45 | extracted |
-| cmfb_vga_phase_margin | deg | 57.41 | 62.25 | 65.46 | 48.41 | 52.87 | at least 45 | extracted |
+| gain_max_supply_ends | dB | 36.67 | 37.40 | 34.83 | 36.85 | 34.01 | at least 34.5 and at most 37.5 | extracted |
+| thd_mismatch | dBc |  | -45.83 | -43.99 |  |  | at most -40 | extracted |
+| cal_time | ns | 649.7 | 649.7 | 649.7 | 649.7 | 649.7 | at most 2000 | extracted |
+| offset_residual | uV |  | 331.1 | 327.3 |  |  | at most 1000 | extracted |
+| offset_residual_stretch | uV |  | 331.1 | 327.3 |  |  | at most 500 (stretch) | extracted |
+| cmfb_fixed_phase_margin | deg | 73.12 | 79.29 | 80.11 | 64.70 | 69.30 | at least 45 | extracted |
+| cmfb_vga_phase_margin | deg | 67.33 | 72.50 | 74.60 | 58.65 | 61.51 | at least 45 | extracted |
 | model_gain | dB | 0.00087 | 0.00057 | 0.00088 | 0.00078 | 0.0012 | at most 0.5 | model |
 | logic_bench |  | 0 |  |  |  |  | at most 0 | model |
 | logic_reset |  | 0 |  |  |  |  | at most 0 | model |
 | flow_violations |  | 0 |  |  |  |  | at most 0 | extracted (routed) |
-| flow_setup_slack | ns | 19.12 |  |  |  |  | at least 0 | extracted (routed) |
-| flow_hold_slack | ns | 0.110 |  |  |  |  | at least 0 | extracted (routed) |
+| flow_setup_slack | ns | 19.17 |  |  |  |  | at least 0 | extracted (routed) |
+| flow_hold_slack | ns | 0.112 |  |  |  |  | at least 0 | extracted (routed) |
 | bias_pin_room (project) | V | 0.814 | 0.632 | 0.670 | 0.961 | 0.999 | at least 0.35 | extracted |
 | peaking (project) | dB | 0.00054 | 0.027 | 0.00026 | 0.00071 | 0.0012 | at most 1 | extracted |
-| trim_offset_code0 (project) | mV |  | 39.31 | 33.48 |  |  | at most 40 | extracted |
-| trim_offset_code7 (project) | mV |  | 19.54 | 16.05 |  |  | at most 40 | extracted |
-| trim_5mv_powerup (project) | uV | 133.9 | 82.06 | 25.65 | 53.16 | 84.40 | at most 1000 | extracted |
-| trim_5mv_regain (project) | uV | 134.5 | 82.26 | 25.34 | 53.09 | 84.42 | at most 1000 | extracted |
-| dac_equaliser_phase_margin (project) | deg | 51.18 | 45.80 | 58.16 | 46.54 | 68.92 | at least 45 | extracted |
-| gain_step_settling (project) | ns | 39.16 | 34.99 | 36.88 | 38.03 | 43.47 | at most 50 | extracted |
-| dac_mid_step (project) | mV |  | 21.48 | 20.27 |  |  | at least 0 | extracted |
+| trim_offset_code0 (project) | mV |  | 33.71 | 30.89 |  |  | at most 40 | extracted |
+| trim_offset_code7 (project) | mV |  | 20.21 | 16.33 |  |  | at most 40 | extracted |
+| trim_5mv_powerup (project) | uV | 135.0 | 82.68 | 24.79 | 53.13 | 83.78 | at most 1000 | extracted |
+| trim_5mv_regain (project) | uV | 134.5 | 82.24 | 25.28 | 53.04 | 84.35 | at most 1000 | extracted |
+| dac_equaliser_phase_margin (project) | deg | 51.46 | 45.97 | 58.40 | 46.82 | 69.05 | at least 45 | extracted |
+| gain_step_settling (project) | ns | 37.85 | 34.39 | 35.63 | 36.28 | 40.90 | at most 50 | extracted |
+| dac_mid_step (project) | mV |  | 24.24 | 22.22 |  |  | at least 0 | extracted |
 | dac_bias_headroom (project) | V | 0.885 | 0.712 | 0.751 | 1.02 | 1.06 | at least 0.35 | extracted |
 | model_gain_code15 (project) | dB | 36.24 | 36.55 | 34.83 | 36.85 | 35.22 | at least 34.5 and at most 37.5 | model |
 | model_gain_code7 (project) | dB | 31.55 | 32.07 | 30.24 | 32.08 | 30.42 | at least 29 and at most 34 | model |
@@ -172,7 +174,7 @@ which writes the datasheet's tables, this README's results and the curves in
 doc/plots from the last `make signoff`.
 
 `.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
-the own rule check, and prints signoff/pending. The sign-off part alone
-(`make signoff`) took 3861 s on 8 cores in the run of the results table, over
-the 30 minutes aimed at. Most of it is the 45 calibration runs with the logic
-co-simulated, at about 3 minutes each.
+the own rule check, and prints signoff/pending, its own wall time and the CPU
+time (user and system) of everything it ran. The run of the results table
+took 1122 s of wall time and 7686 s (128 minutes) of CPU time on 8 cores,
+against the aim of 150 CPU-minutes. On 2 cores that is about 64 minutes.
