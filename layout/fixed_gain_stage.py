@@ -2,10 +2,8 @@
 import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:
-    import pya as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Drawing, load_library, snap, um  # noqa: E402
 
 # Device sizes in um
 # MOS: (w, l, fingers); rppd: (w, l, segments); cmim: (w, l)
@@ -155,7 +153,6 @@ MIRRORED = {"outp": "outn", "dp": "dn", "sp": "sn", "fp": "fn", "ap": "an", "bp"
             "tsp": "tsn", "fsp": "fsn", "inp": "inn"}
 MIRRORED.update({n: p for p, n in MIRRORED.items()})
 
-GRID = 0.005
 DEVICE_GAP = 1.2
 RESISTOR_GAP = 1.0
 BAND_MARGIN = 0.8
@@ -166,84 +163,6 @@ WIDE_TRACK = 1.0
 COLUMN = 0.6
 LOCAL_COLUMN = 1.0
 WIDE_COLUMN = 2.0
-
-LAYERS = {
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
-    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
-    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
-    "metal4_text": (50, 25), "metal4_pin": (50, 2),
-}
-VIA_CUT = {"via1": 0.19, "via2": 0.19, "via3": 0.19, "via4": 0.19, "topvia1": 0.42}
-# the wider space of large arrays (V*.b1) everywhere
-VIA_SPACE = {"via1": 0.29, "via2": 0.29, "via3": 0.29, "via4": 0.29, "topvia1": 0.42}
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
-
-
-def load_library():
-    library = db.Library.library_by_name("SG13_dev")
-    if library is None:
-        techdir = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
-        sys.path.append(techdir)
-        sys.path.append(os.path.join(techdir, "pycell4klayout-api/source/python"))
-        import sg13g2_pycell_lib  # noqa: F401
-        library = db.Library.library_by_name("SG13_dev")
-    return library
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("fixed_gain_stage")
-        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
-        self.pcells = {}
-
-    def box(self, layer, x0, y0, x1, y1):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.top.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
-
-    def cuts(self, via, x0, y0, x1, y1):
-        """Fill a region with as many cuts as fit, centred."""
-        size, space = VIA_CUT[via], VIA_SPACE[via]
-        pitch = size + space
-        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        cx = (x0 + x1) / 2 - (nx - 1) * pitch / 2
-        cy = (y0 + y1) / 2 - (ny - 1) * pitch / 2
-        for i in range(nx):
-            for j in range(ny):
-                x = snap(cx + i * pitch - size / 2)
-                y = snap(cy + j * pitch - size / 2)
-                self.box(via, x, y, x + size, y + size)
-
-    def pcell(self, name, params, x, y):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        cell = self.pcells[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-        return cell
-
-    def shapes_of(self, cell, layer):
-        found = set()
-        iterator = cell.begin_shapes_rec(self.index[layer])
-        while not iterator.at_end():
-            shape = iterator.shape()
-            if not shape.is_text():
-                box = shape.polygon.transformed(iterator.trans()).bbox().to_dtype(self.layout.dbu)
-                found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
-            iterator.next()
-        return sorted(found)
-
-
-def um(value):
-    return f"{snap(value):g}u"
-
 
 class Terminal:
     """Where a strap leaves a device: its x span, the y it starts from, its net."""
@@ -584,7 +503,7 @@ def main():
     # The footprints in place_row are estimates, so a row of many devices
     # drifts off the centre line. A first pass measures the drift and the
     # rows are then placed to cancel it, except those centred on their MIM.
-    trial = Drawing()
+    trial = Drawing("fixed_gain_stage")
     rows = build(trial, [0.0] * len(ROWS), [0.0] * len(ROWS))
     centres = []
     for row in rows:
@@ -592,7 +511,7 @@ def main():
         centres.append(0.0 if has_capacitor else snap(-(row.extent[0] + row.extent[2]) / 2))
 
     # second pass, for the row heights; x does not change after it
-    trial = Drawing()
+    trial = Drawing("fixed_gain_stage")
     rows = build(trial, [0.0] * len(ROWS), centres)
     bands = plan_bands(rows)
     columns = plan_columns(bands, rows)
@@ -603,7 +522,7 @@ def main():
         offsets.append(cursor - row.extent[1])
         cursor += row.extent[3] - row.extent[1]
 
-    drawing = Drawing()
+    drawing = Drawing("fixed_gain_stage")
     rows = build(drawing, offsets, centres)
     bands = plan_bands(rows)
 
@@ -661,14 +580,9 @@ def main():
         y0, y1 = min(ys) - 1.0, max(ys) + 1.0
         drawing.box("metal4", c0, y0, c1, y1)
         if net in PORTS:
-            drawing.box("metal4_pin", c0, y1 - 1.0, c1, y1)
-            drawing.top.shapes(drawing.index["metal4_text"]).insert(
-                db.DText(net, db.DTrans(snap((c0 + c1) / 2), snap(y1 - 0.5))))
+            drawing.pin(net, c0, y1 - 1.0, c1, y1)
 
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    drawing.layout.write(output)
-    box = drawing.top.dbbox()
-    print(f"wrote {output}: {box.width():.1f} x {box.height():.1f} um")
+    drawing.write(output)
 
 
 if __name__ == "__main__":
