@@ -255,6 +255,19 @@ bandwidth, power and every loop unchanged within 0.1 dB, 0.5 MHz, 0.04 mW
 and 1 degree. That change is in the design. The mirror stays the dominant
 source, and this row keeps little margin.
 
+Before the VGA was drawn, two more attempts at the mirror were run with the
+split CMFB compensation and stage 1 extracted (ac bench, schematic VGA).
+L = 0.5 um at about the same W/L (512 and 1024 um) gave 49.0 MHz at ff_hot,
+and 40 mV of rppd source degeneration under both mirror devices (4 x 2 um
+and 8 x 2 um) gave 56.5 MHz at ff_hot with 1.32 V and 37.82 dB at ss_cold
+with 1.32 V. Degeneration cuts the mirror's gm as much as its mismatch
+current, so the pole falls by the same factor. Neither went in, and the cal
+bench was not run on them. At a fixed current the mismatch current over the
+pole frequency goes as the Vth sigma times the gate capacitance, which grows
+as the square root of the area, so a smaller mirror in strong inversion
+would do better, but its V_SD does not fit under the cascode at 1.08 V. The
+clean-clone CI run gives 33.71 mV (ss_cold sample 6) against the 40 mV row.
+
 Bias pins
 ---------
 The stage bias pins were two stacked diodes, 1.015 V at ss_cold against

@@ -319,8 +319,11 @@ or says plainly that none is built yet.
      - Extracted netlists draw fresh mismatch samples, and
        trim_offset_code0 sat at 39.31 of 40 mV.
      - minor
-     - Comes before the VGA is drawn. With the CMFB change the samples are
-       drawn afresh and the worst is 33.7 mV.
+     - With the CMFB change the samples are drawn afresh and the worst is
+       33.7 mV. Two more attempts at the VGA mirror before it was drawn
+       (design notes, "Output offset at code 0 after one trim") took the
+       bandwidth below its 58 MHz floor and did not go in, so the row
+       keeps 6.3 mV of room.
      - trim_offset_code0 over the 20 samples at ss_cold and ss_hot.
    * - V8
      - The plan asked for 62 MHz on the schematic while the chain gave
