@@ -12,17 +12,20 @@ deps:
 rtl:
 	$(MAKE) -C rtl
 
-# fixed-gain stage layout, from the kit's PCells
+# block layouts, one script each, from the kit's PCells
 PYTHON_EXE ?= $(shell python3 -c 'import klayout.db' 2>/dev/null && echo python3)
 SG13G2_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+BLOCKS := $(sort $(basename $(notdir $(filter-out layout/kit.py layout/rule_check.py,$(wildcard layout/*.py)))))
 
 layout:
 	@mkdir -p build/layout
-	@if [ -n "$(PYTHON_EXE)" ]; then \
-		$(PYTHON_EXE) layout/fixed_gain_stage.py; \
-	else \
-		KLAYOUT_PATH=$(SG13G2_KLAYOUT) klayout -zz -n sg13g2 -r layout/fixed_gain_stage.py; \
-	fi
+	@for block in $(BLOCKS); do \
+		if [ -n "$(PYTHON_EXE)" ]; then \
+			$(PYTHON_EXE) layout/$$block.py || exit 1; \
+		else \
+			KLAYOUT_PATH=$(SG13G2_KLAYOUT) klayout -zz -n sg13g2 -r layout/$$block.py || exit 1; \
+		fi; \
+	done
 
 test: deps rtl
 	python3 -m unittest discover -s tests -v
@@ -41,12 +44,16 @@ signoff: rtl layout
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# the own check of rules LU.b and wide-metal spacing on the drawn stage
+# the own check of rules LU.b and wide-metal spacing on every drawn block
 rules: layout
-	$(PYTHON_EXE) layout/rule_check.py build/layout/fixed_gain_stage.gds fixed_gain_stage
+	@status=0; for block in $(BLOCKS); do \
+		$(PYTHON_EXE) layout/rule_check.py build/layout/$$block.gds $$block || status=1; \
+	done; exit $$status
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/fixed_gain_stage.gds doc/fixed_gain_stage_layout.png
+	@for block in $(BLOCKS); do \
+		$(PYTHON_EXE) scripts/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # crossings of the specification's ranges, outside CI; results in doc/crossings.rst
 crossings: rtl layout
