@@ -565,7 +565,7 @@ testbench (not kept) on the trim fixture with the logic held in reset, a
 time from the end of the ramp until the differential output stays within
 0.1 mV of its value at 4 us and the output common mode within 10 mV.
 
-Each CMFB amplifier's compensation capacitor (4.54 pF of cap_cmim at the
+Each CMFB amplifier's compensation capacitor (4.56 pF of cap_cmim at the
 kit's 1.5 fF/um2) returned to vss, so it started discharged. cmctrl sat near
 0 V, the translators held the controlled sinks fully on and the outputs at
 0 V, and each amplifier then slewed cmctrl up with its 4 to 6 uA tail
@@ -669,10 +669,15 @@ ff_cold    978                  1156
 ff_hot     915                  956
 =========  ===================  ===================
 
-Times count from the end of the ramp, when the supply is valid. The trim
-therefore needs rst_n released at least 1.32 us after the supply is valid.
-The co-simulated benches take that time as the parameter release, and the cal
-bench releases rst_n exactly 1.32 us after its ramp at every corner.
+Times count from the end of the ramp, when the supply is valid. These
+figures are from the CMFB amplifier with its whole capacitor on vss, and
+gave a release at 1.32 us. With the capacitor split between the rails the
+same bench gives 1522 ns for the common mode at ss_hot (1281 ns
+differential) and at most 1372 ns at the other corners, because the VGA's
+bias line now sets the time. The trim therefore needs rst_n released at
+least 1.55 us after the supply is valid. The co-simulated benches take that
+time from the parameter release in the trim fixture, so the cal bench
+releases rst_n exactly 1.55 us after its ramp at every corner.
 
 A gain change with the DAC carrying a large current rings for about 200 ns
 before it is within 0.1 mV (cal_5mv at ss_cold, 0 to 15 with a 5 mV input
@@ -933,3 +938,39 @@ go in either. A load that tracks 1/gm must do so without a tail that
 mismatch can steer, or stage 1's branch offset must come down several
 times (longer, larger mirrors, which lower the mirror pole); neither is
 built yet.
+
+CMFB amplifier layout
+---------------------
+The amplifier is drawn by layout/cmfb_amp.py as one row of single-finger
+devices under its two capacitors (82.0 x 52.3 um, 4,294 um2). The input pair
+is split into 4 um fingers in ABBA order, the PMOS load is interdigitated the
+same way, and the tail's two diode fingers sit on either side of its output
+finger. Every group has dummies at both ends.
+
+The first DRC run gave 9 V2.a and 42 V2.b markers. The straps to vss and vdd
+placed their own Via2 on the tie strips, which already carry a Via2 row from
+their Metal1-to-Metal3 stack, so the cuts overlapped. Rail straps now land on
+the tie's Metal2 without a via of their own.
+
+LVS matched with the schematic still at ng=1, because it merges parallel
+fingers and compares total width, but the simulation did not agree. At tt
+the schematic gave 2.26 MHz less 15% (1.93 MHz) of unity-gain frequency and
+the extracted layout 2.25 MHz, because one wide finger has less junction
+perimeter shared than two drawn fingers. With ng=2 for xmd, xmir, xmis, xmld
+and xmlo the schematic gives 2.26 MHz, within 1% of the extracted netlist at
+every corner. This moved the VGA loop's crossover at ff_cold from 9.25 to
+10.43 MHz and its margin from 58.6 to 56.6 degrees (stability bench,
+schematic). With the amplifier extracted in the chain the margins are at
+least 61.3 degrees (stage-1 loop) and 56.1 degrees (VGA loop), both at
+ff_cold.
+
+The row cmfb_ugf holds the amplifier alone (benches/cmfb_amp_ac.spice, open
+loop into a copy of the VGA's translator, ref and sense 0.52 V below vdd,
+the bias from the transistor source) at 0.8 MHz or more. The VGA loop
+crosses over at 3.4 to 3.6 times that figure, and its output common mode
+trails the VGA's bias line by about 1/(2 pi f_c), 31 ns at ss_hot. The start-up
+sequence leaves 30 ns between settling (1.52 us) and the release (1.55 us),
+so the lag may grow to 61 ns, f_c must stay at 2.6 MHz or more, and the
+amplifier at 0.77 MHz or more. Extracted, it gives 1.65 MHz at ss_hot (the
+worst corner) to 3.08 MHz at ff_cold, with 23.3 to 25.9 dB of open-loop gain.
+One run of the bench takes 0.3 s of CPU time.
