@@ -954,9 +954,9 @@ the tie's Metal2 without a via of their own.
 
 LVS matched with the schematic still at ng=1, because it merges parallel
 fingers and compares total width, but the simulation did not agree. At tt
-the schematic gave 2.26 MHz less 15% (1.93 MHz) of unity-gain frequency and
-the extracted layout 2.25 MHz, because one wide finger has less junction
-perimeter shared than two drawn fingers. With ng=2 for xmd, xmir, xmis, xmld
+the schematic gave 1.93 MHz of unity-gain frequency and the extracted layout
+2.25 MHz, since a single finger gives the models other drain and source
+areas than the two drawn fingers. With ng=2 for xmd, xmir, xmis, xmld
 and xmlo the schematic gives 2.26 MHz, within 1% of the extracted netlist at
 every corner. This moved the VGA loop's crossover at ff_cold from 9.25 to
 10.43 MHz and its margin from 58.6 to 56.6 degrees (stability bench,
