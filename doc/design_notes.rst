@@ -974,3 +974,27 @@ so the lag may grow to 61 ns, f_c must stay at 2.6 MHz or more, and the
 amplifier at 0.77 MHz or more. Extracted, it gives 1.65 MHz at ss_hot (the
 worst corner) to 3.08 MHz at ff_cold, with 23.3 to 25.9 dB of open-loop gain.
 One run of the bench takes 0.3 s of CPU time.
+
+DAC equaliser margin
+--------------------
+The drain equaliser's loop had 45.97 degrees at ss_cold and 46.82 at ff_cold
+(dac_loop bench in the clean-clone CI run), with its crossover near 6 MHz and
+the phase already at -153 degrees at 10 MHz. Three changes were run at the
+five corners with the CMFB amplifier extracted:
+
+- The OTA's tail at a quarter of the replica diode instead of a half gave
+  56.98 degrees at ss_cold, but gain_step_settling rose to 43.25 ns at
+  ff_hot, because the slower loop lets the line move during a gain step.
+- The OTA's NMOS mirror at 2 x 2 um instead of 2 x 8 um gave 54.6 degrees at
+  ss_cold.
+- The mirror at 1 x 1 um gives 55.75 degrees at ss_cold and at least 57.06
+  at the other corners. Its gate capacitance, not the tail, set the second
+  pole.
+
+The 1 x 1 um mirror is in the design. With it (and the CMFB amplifier's
+two-finger devices) gain_step_settling is 31.6 to 35.5 ns over the corners
+against 34.4 to 40.9 ns before, dac_range at least 14.62 mV and dac_mid_step
+at least 21.48 mV over the 40 samples (dac bench). The smaller mirror's
+mismatch shifts the equaliser's offset, which moves every cell's current
+alike, so it shows as a DAC gain error within the range row, not as a step
+error.

@@ -74,8 +74,8 @@ xmpb db da vdd vdd sg13_lv_pmos w=40u l=4u ng=4
 xmot ota_tail da vdd vdd sg13_lv_pmos w=20u l=4u ng=2 ; half of the replica diode
 xmoa ota_mirror db ota_tail ota_tail sg13_lv_pmos w=16u l=1u ng=4
 xmob ota_out da ota_tail ota_tail sg13_lv_pmos w=16u l=1u ng=4
-xmoc ota_mirror ota_mirror vss vss sg13_lv_nmos w=2u l=8u ng=1
-xmod ota_out ota_mirror vss vss sg13_lv_nmos w=2u l=8u ng=1
+xmoc ota_mirror ota_mirror vss vss sg13_lv_nmos w=1u l=1u ng=1 ; short, for a mirror pole well above the 6 MHz crossover
+xmod ota_out ota_mirror vss vss sg13_lv_nmos w=1u l=1u ng=1
 vloop line ota_out dc 0 ; opened by the loop-gain bench, a short in layout
 xrz db da vss rppd w=0.5u l=577u ; 300k, keeps the db pole above the loop crossover
 
