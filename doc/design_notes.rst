@@ -984,7 +984,7 @@ five corners with the CMFB amplifier extracted:
 
 - The OTA's tail at a quarter of the replica diode instead of a half gave
   56.98 degrees at ss_cold, but gain_step_settling rose to 43.25 ns at
-  ff_hot, because the slower loop lets the line move during a gain step.
+  ff_hot, so the loop's speed shows in the gain step.
 - The OTA's NMOS mirror at 2 x 2 um instead of 2 x 8 um gave 54.6 degrees at
   ss_cold.
 - The mirror at 1 x 1 um gives 55.75 degrees at ss_cold and at least 57.06
