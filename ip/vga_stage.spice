@@ -6,8 +6,8 @@ xmb ib vbn vss vss sg13_lv_nmos w=16u l=4u ng=2           ; pin at one Vgs
 xrf ib vbn vss rppd w=0.5u l=10u                         ; 5.3k, a 0.2 us filter with the 40 pF of gates on vbn
 
 * input pair
-xm1p dp inp sp vss sg13_lv_nmos w=120u l=0.3u ng=15      ; gm 4.8 mS at 250 uA, gm R_S = 4.3 at code 15
-xm1n dn inn sn vss sg13_lv_nmos w=120u l=0.3u ng=15
+xm1p dp inp sp vss sg13_lv_nmos w=120u l=0.3u ng=8       ; gm 4.8 mS at 250 uA, gm R_S = 4.3 at code 15
+xm1n dn inn sn vss sg13_lv_nmos w=120u l=0.3u ng=8
 
 * split tails
 * Long and wide, because their V_DS follows stage 1's output common mode
@@ -16,29 +16,43 @@ xmtp sp vbn vss vss sg13_lv_nmos w=384u l=4u ng=48       ; 24 x the diode
 xmtn sn vbn vss vss sg13_lv_nmos w=384u l=4u ng=48
 
 * degeneration array, G_u (1 + code)
-xru1 sp au1 vss rppd w=1u l=55.2u                        ; R_u/2 = 14.4k
+* Every branch half is made of one unit, w=1u l=27.6u (7.2k), in series or
+* in parallel, so the weights track over process and temperature.
+xru1a sp mu1 vss rppd w=1u l=27.6u                       ; R_u/2 = 14.4k, two units in series
+xru1b mu1 au1 vss rppd w=1u l=27.6u
 xsu au1 vdd bu1 vss sg13_lv_nmos w=2u l=0.13u ng=1       ; always on, as the bit 0 switch
-xru2 bu1 sn vss rppd w=1u l=55.2u
+xru2a bu1 mu2 vss rppd w=1u l=27.6u
+xru2b mu2 sn vss rppd w=1u l=27.6u
 
 * bit 0, R_u
-xr01 sp a01 vss rppd w=1u l=55.2u
+xr01a sp m01 vss rppd w=1u l=27.6u
+xr01b m01 a01 vss rppd w=1u l=27.6u
 xs0 a01 g0 b01 vss sg13_lv_nmos w=2u l=0.13u ng=1
-xr02 b01 sn vss rppd w=1u l=55.2u
+xr02a b01 m02 vss rppd w=1u l=27.6u
+xr02b m02 sn vss rppd w=1u l=27.6u
 
 * bit 1, R_u/2
-xr11 sp a11 vss rppd w=1u l=27.6u
+xr11 sp a11 vss rppd w=1u l=27.6u                        ; one unit
 xs1 a11 g1 b11 vss sg13_lv_nmos w=4u l=0.13u ng=1        ; switch width scales with the branch
 xr12 b11 sn vss rppd w=1u l=27.6u
 
 * bit 2, R_u/4
-xr21 sp a21 vss rppd w=2u l=27.6u
+xr21a sp a21 vss rppd w=1u l=27.6u                       ; two units in parallel
+xr21b sp a21 vss rppd w=1u l=27.6u
 xs2 a21 g2 b21 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xr22 b21 sn vss rppd w=2u l=27.6u
+xr22a b21 sn vss rppd w=1u l=27.6u
+xr22b b21 sn vss rppd w=1u l=27.6u
 
 * bit 3, R_u/8
-xr31 sp a31 vss rppd w=4u l=27.6u
+xr31a sp a31 vss rppd w=1u l=27.6u                       ; four units in parallel
+xr31b sp a31 vss rppd w=1u l=27.6u
+xr31c sp a31 vss rppd w=1u l=27.6u
+xr31d sp a31 vss rppd w=1u l=27.6u
 xs3 a31 g3 b31 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xr32 b31 sn vss rppd w=4u l=27.6u
+xr32a b31 sn vss rppd w=1u l=27.6u
+xr32b b31 sn vss rppd w=1u l=27.6u
+xr32c b31 sn vss rppd w=1u l=27.6u
+xr32d b31 sn vss rppd w=1u l=27.6u
 
 * cascoded PMOS mirrors
 * The mirror runs in weak inversion, so it needs only 0.23 V under the
@@ -66,7 +80,7 @@ xmkn outn kg fn vss sg13_lv_nmos w=40u l=0.4u ng=5
 * controlled sinks, driven as in stage 1
 * They also take up the DAC's common-mode share as it falls at low gain codes.
 xrct vdd ct vss rppd w=0.5u l=9.5u                        ; 5k, sets the loop gain
-xmct cd cmctrl ct vdd sg13_lv_pmos w=24u l=1u ng=1
+xmct cd cmctrl ct vdd sg13_lv_pmos w=24u l=1u ng=3
 xmcd cd cd vss vss sg13_lv_nmos w=4u l=2u ng=1
 xmcp outp cd vss vss sg13_lv_nmos w=32u l=2u ng=8        ; 8 x the diode
 xmcn outn cd vss vss sg13_lv_nmos w=32u l=2u ng=8
@@ -92,10 +106,4 @@ xmkd kd kd vss vss sg13_lv_nmos w=4u l=1u ng=1
 xrc vdd ac vss rppd w=0.5u l=50u
 xmcb cmbias vcas ac vdd sg13_lv_pmos w=3.4u l=0.3u ng=1  ; 10 uA at tt, 8 to 13 uA over the corners
 
-* wire loads
-c_wop outp vss 15f
-c_won outn vss 15f
-c_wsp sp vss 5f
-c_wsn sn vss 5f
-c_wcm cmsense vss 5f
 .ends
