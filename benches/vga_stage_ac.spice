@@ -52,5 +52,13 @@ meas ac bw when stage=corner_gain fall=1
 let gain_db = db(gain_lin)
 let bw_mhz = bw/1e6
 print gain_db bw_mhz
+
+* both stages together, for comparison with the chain bench
+let chain = mag(v(outp)-v(outn))
+meas ac chain_lin find chain at=1e6
+let chain_corner = chain_lin/sqrt(2)
+meas ac chain_bw when chain=chain_corner fall=1
+let chain_bw_mhz = chain_bw/1e6
+print chain_bw_mhz
 .endc
 .end

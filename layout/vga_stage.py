@@ -2,8 +2,8 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Drawing, load_library, snap, um  # noqa: E402
+sys.path.insert(0, os.path.dirname(__file__) or ".")
+from kit import Drawing, load_library, snap, um  # noqa: E402,I001
 
 SCHEMATIC = "ip/vga_stage.spice"
 OUTPUT = os.path.join("build", "layout", "vga_stage.gds")
@@ -25,14 +25,15 @@ SINK_ROW = ["mtp", "mtn", "mfp", "mfn", "mfp", "mtp", "mtn", "mfn", "mtn", "mfp"
 SWAP = {"mtp": "mtn", "mtn": "mtp", "mfp": "mfn", "mfn": "mfp"}
 SINK_ROW_TURNED = [SWAP[name] for name in SINK_ROW[::-1]]
 
-# Mirrors split between two rows, each side's half interdigitated 1:2
+# Mirrors split between two rows, each side's half interdigitated 1:2, with
+# the cascodes at the outer ends beside the load resistors' column
 MIRROR_P = ["m3p", "m2p", "m3p"] * 8
 MIRROR_N = ["m3n", "m2n", "m3n"] * 8
 
 
 def sink_row(index):
     units = SINK_ROW if index % 2 == 0 else SINK_ROW_TURNED
-    return dict(kind="nmos", height=8, dummy_l=4, tie_below=index % 2 == 0,
+    return dict(kind="nmos", height=8, tie_below=index % 2 == 0,
                 items=[["dummy"] + units + ["dummy"]])
 
 
@@ -44,21 +45,21 @@ ROWS = [sink_row(index) for index in range(8)] + [
          items=["rx", "mb", "msr", "mcd", "dummy", "m1n/2", "m1p/2", "dummy", "mkd", "msx",
                 "rf", "rk"]),
     dict(kind="nmos", height=15, dummy_l=0.3, tie_below=True,
-         items=["rt", "rq", "mcp", "mkp", "dummy", "m1p/2", "m1n/2", "dummy", "mkn", "mcn",
-                "rc", "rct"]),
-    dict(kind="nmos", height=30.4, dummy_l=0.13, tie_below=True,
-         items=["rsp", "rlp", "rdummy"] + ARRAY_P + ["xsu", "xs0", "xs1", "xs2", "xs3"]
+         items=["mcp", "mkp", "rt", "rq", "dummy", "m1p/2", "m1n/2", "dummy", "rc", "rct",
+                "mkn", "mcn"]),
+    dict(kind="nmos", height=30.4, tie_below=True,
+         items=["rsp", "rlp", "rdummy"] + ARRAY_P + ["su", "s0", "s1", "s2", "s3"]
          + ARRAY_N + ["rdummy", "rln", "rsn"]),
-    dict(kind="pmos", height=10, dummy_l=0.3, bar="below", well="first",
-         items=[["dummy"] + MIRROR_P + ["dummy"], "map/4", "man/4", "mcr", "mq",
-                "man/4", "map/4", ["dummy"] + MIRROR_N + ["dummy"]]),
-    dict(kind="pmos", height=10, dummy_l=0.3, bar="above", well="last",
-         items=[["dummy"] + MIRROR_N + ["dummy"], "man/4", "map/4", "mcb", "mct",
-                "map/4", "man/4", ["dummy"] + MIRROR_P + ["dummy"]]),
+    dict(kind="pmos", height=10, bar="below", well="first",
+         items=["map/2", ["dummy"] + MIRROR_P + ["dummy"], "mcr", "mq",
+                ["dummy"] + MIRROR_N + ["dummy"], "man/2"]),
+    dict(kind="pmos", height=10, bar="above", well="last",
+         items=["map/2", ["dummy"] + MIRROR_P + ["dummy"], "mcb", "mct",
+                ["dummy"] + MIRROR_N + ["dummy"], "man/2"]),
 ]
 
-DEVICE_GAP = 1.2
-RESISTOR_GAP = 1.0
+SPACE = 1.2
+SEGMENT_GAP = 1.0
 STRAP = 0.29
 TRACK = 0.5
 TRACK_PITCH = 0.8
@@ -66,7 +67,7 @@ COLUMN = 0.5
 COLUMN_PITCH = 1.0
 POWER_COLUMN = 2.0
 TIE_GAP = 0.6
-ROW_GAP = 1.0
+ROW_GAP = 0.5
 
 
 def value(text):
@@ -92,7 +93,7 @@ def read_schematic(path):
     return devices
 
 
-class Terminal:
+class Landing:
     """A vertical piece of metal that a track of its net may cross: a Metal1
     strip, which takes a via stack there, or a Metal2 strap, which takes a Via2."""
 
@@ -119,7 +120,7 @@ def mos_units(devices, row, entry):
     if entry == "dummy":
         return [(kind, row["height"], row["dummy_l"], 1, supply, supply, supply)]
     name, _, parts = entry.partition("/")
-    device = devices[name.lstrip("x")]
+    device = devices[name]
     ng = device["ng"] // int(parts or 1)
     drain, gate, source = device["nets"]
     return [(device["kind"], device["w"] / device["ng"], device["l"], ng, drain, gate, source)]
@@ -127,7 +128,7 @@ def mos_units(devices, row, entry):
 
 def draw_mos(drawing, units, x, y, height, bar):
     """Abut the units from x, join their gates with one poly bar and return the
-    terminals and the x extent."""
+    landings and the x extent."""
     kind, finger, l = units[0][0], units[0][1], units[0][2]
     pitch = l + 0.38
     strips = []
@@ -148,17 +149,17 @@ def draw_mos(drawing, units, x, y, height, bar):
     driven = [k for k, net in enumerate(gates) if net != supply] or list(range(len(gates)))
     gate = gates[driven[0]]
     full = abs(finger - height) < 0.01
-    terminals = []
+    landings = []
 
     for k, net in enumerate(strips):
         centre = x + 0.15 + k * pitch
         x0, x1 = centre - STRAP / 2, centre + STRAP / 2
         if full:
-            terminals.append(Terminal(net, x0, x1, y, y + finger, "metal1"))
+            landings.append(Landing(net, x0, x1, y, y + finger, "metal1"))
         else:
             drawing.stack("metal1", "metal2", x0, y + finger - 0.5, x1, y + finger)
             drawing.box("metal2", x0, y + finger - 0.5, x1, y + height)
-            terminals.append(Terminal(net, x0, x1, y + finger - 0.5, y + height, "metal2"))
+            landings.append(Landing(net, x0, x1, y + finger - 0.5, y + height, "metal2"))
 
     # gate bar, contacted over every finger but the end dummies
     fingers = len(strips) - 1
@@ -176,7 +177,7 @@ def draw_mos(drawing, units, x, y, height, bar):
     drawing.cuts("via1", strap - STRAP / 2, metal0, strap + STRAP / 2, metal1)
     low, high = min(metal0, y), max(metal1, y + height)
     drawing.box("metal2", strap - STRAP / 2, low, strap + STRAP / 2, high)
-    terminals.append(Terminal(gate, strap - STRAP / 2, strap + STRAP / 2, y, y + height, "metal2"))
+    landings.append(Landing(gate, strap - STRAP / 2, strap + STRAP / 2, y, y + height, "metal2"))
 
     # An end dummy's gate is tied to its own strips on the far side, so the
     # dummy has every terminal on the supply and LVS drops it.
@@ -196,40 +197,39 @@ def draw_mos(drawing, units, x, y, height, bar):
     right = x + fingers * pitch + 0.3
     if kind == "pmos":
         right += 0.31
-    return terminals, (strap - STRAP / 2, right)
+    return landings, (strap - STRAP / 2, right)
 
 
 def draw_resistor(drawing, device, segments, x, y, height):
     """Series segments joined on Metal1, with a Metal2 strap from each end
     over the whole row: the first over its segment, the last over its own
     segment or, for a single segment, in the gap to its right."""
-    w = device["w"]
+    width = device["w"]
     length = snap(device["l"] / segments)
-    pitch = w + RESISTOR_GAP
-    for i in range(segments):
-        drawing.pcell("rppd", {"w": um(w), "l": um(length), "b": 0}, x + i * pitch, y)
-    bottom = (y - 0.43, y - 0.13)
-    top = (y + length + 0.13, y + length + 0.43)
-    for i in range(segments - 1):
-        y0, y1 = top if i % 2 == 0 else bottom
-        drawing.box("metal1", x + i * pitch + 0.02, y0, x + (i + 1) * pitch + w - 0.02, y1)
+    lefts = [x + k * (width + SEGMENT_GAP) for k in range(segments)]
+    foot = (y - 0.43, y - 0.13)
+    head = (y + length + 0.13, y + length + 0.43)
+    for k, origin in enumerate(lefts):
+        drawing.pcell("rppd", {"w": um(width), "l": um(length), "b": 0}, origin, y)
+        if k + 1 < segments:
+            joint = head if k % 2 == 0 else foot
+            drawing.box("metal1", origin + 0.02, joint[0], lefts[k + 1] + width - 0.02, joint[1])
 
-    span = (y - 0.43, y + max(height, length + 0.43))
-    ends = [(x + w / 2, bottom, device["nets"][0]),
-            (x + (segments - 1) * pitch + w / 2, top if segments % 2 else bottom, device["nets"][1])]
-    terminals = []
-    right = x + (segments - 1) * pitch + w + 0.2
-    for index, (centre, (y0, y1), net) in enumerate(ends):
-        pad = x + (segments - 1) * pitch + 0.02
+    reach = (y - 0.43, y + max(height, length + 0.43))
+    last_end = head if segments % 2 else foot
+    landings = []
+    right = lefts[-1] + width + 0.2
+    ends = ((device["nets"][0], lefts[0], foot), (device["nets"][1], lefts[-1], last_end))
+    for index, (net, origin, (y0, y1)) in enumerate(ends):
+        centre = origin + width / 2
         if index == 1 and segments == 1:
-            centre = x + w + RESISTOR_GAP / 2
-            drawing.box("metal1", pad, y0, centre + STRAP / 2, y1)
+            centre = origin + width + SEGMENT_GAP / 2
+            drawing.box("metal1", origin + 0.02, y0, centre + STRAP / 2, y1)
             right = centre + STRAP / 2
-        x0, x1 = centre - STRAP / 2, centre + STRAP / 2
-        drawing.cuts("via1", x0, y0 + 0.05, x1, y1 - 0.05)
-        drawing.box("metal2", x0, span[0], x1, span[1])
-        terminals.append(Terminal(net, x0, x1, y, y + height, "metal2"))
-    return terminals, (x - 0.2, right)
+        drawing.cuts("via1", centre - STRAP / 2, y0 + 0.05, centre + STRAP / 2, y1 - 0.05)
+        drawing.box("metal2", centre - STRAP / 2, reach[0], centre + STRAP / 2, reach[1])
+        landings.append(Landing(net, centre - STRAP / 2, centre + STRAP / 2, y, y + height, "metal2"))
+    return landings, (x - 0.2, right)
 
 
 def item_width(devices, row, entry):
@@ -244,7 +244,7 @@ def draw_item(drawing, devices, row, entry, x, y):
     if entry == "rdummy":
         unit = devices["r11"]
         return draw_resistor(drawing, dict(unit, nets=("vss", "vss")), 1, x, y, height)
-    name = entry.partition("/")[0].lstrip("x") if isinstance(entry, str) else None
+    name = entry.partition("/")[0] if isinstance(entry, str) else None
     if name in devices and devices[name]["kind"] == "rppd":
         return draw_resistor(drawing, devices[name], SEGMENTS.get(name, 1), x, y, height)
     units = mos_units(devices, row, entry)
@@ -260,24 +260,27 @@ def place_rows(drawing, devices):
     placed = []
     y = 0.0
     for row, sizes in zip(ROWS, widths):
-        total = sum(width for width, _ in sizes) + DEVICE_GAP * (len(sizes) - 1)
+        resistors = any(isinstance(entry, str) and entry.partition("/")[0] in devices
+                        and devices[entry.partition("/")[0]]["kind"] == "rppd" for entry in row["items"])
+        margin = 0.61 if resistors else 0.54
+        total = sum(width for width, _ in sizes) + SPACE * (len(sizes) - 1)
         x = -total / 2
         if row.get("tie_below"):
             tie = y + TIE_GAP
-            y = tie + 0.78 + TIE_GAP + 0.61
+            y = tie + 0.78 + TIE_GAP + margin
         else:
             tie = None
-            y += ROW_GAP + 0.61
+            y += ROW_GAP + margin
         if row.get("well") == "first":
             y += 2.6
         y = snap(y)
-        terminals = []
+        landings = []
         for entry, (width, offset) in zip(row["items"], sizes):
             found, _ = draw_item(drawing, devices, row, entry, snap(x + offset), y)
-            terminals.extend(found)
-            x += width + DEVICE_GAP
-        top = y + row["height"] + 0.61
-        placed.append(dict(row=row, y=y, tie=tie, terminals=terminals, left=-total / 2, right=total / 2))
+            landings.extend(found)
+            x += width + SPACE
+        top = y + row["height"] + margin
+        placed.append(dict(row=row, y=y, tie=tie, landings=landings, left=-total / 2, right=total / 2))
         y = top
         if row.get("well") == "last":
             y += 1.9
@@ -289,9 +292,9 @@ def plan_columns(placed, left, right):
     rows_of = {}
     centres = {}
     for index, row in enumerate(placed):
-        for terminal in row["terminals"]:
-            rows_of.setdefault(terminal.net, set()).add(index)
-            centres.setdefault(terminal.net, []).append((terminal.x0 + terminal.x1) / 2)
+        for landing in row["landings"]:
+            rows_of.setdefault(landing.net, set()).add(index)
+            centres.setdefault(landing.net, []).append((landing.x0 + landing.x1) / 2)
     columns = {}
     taken = []
     for net in sorted(rows_of, key=lambda net: -len(rows_of[net])):
@@ -307,38 +310,38 @@ def plan_columns(placed, left, right):
             if all(abs(slot - other) >= COLUMN_PITCH or span[1] < low or high < span[0]
                    for other, low, high in taken):
                 break
+        else:
+            raise RuntimeError(f"no room for a column of {net}")
         taken.append((slot, span[0], span[1]))
         columns[net] = [(slot - COLUMN / 2, slot + COLUMN / 2)]
-    return columns, rows_of
+    return columns
 
 
 def plan_tracks(row, columns, power):
-    """Give each net of the row a track at a height every terminal of it reaches."""
+    """Give each net of the row a track at a height every landing of it reaches."""
     nets = {}
-    for terminal in row["terminals"]:
-        nets.setdefault(terminal.net, []).append(terminal)
+    for landing in row["landings"]:
+        nets.setdefault(landing.net, []).append(landing)
     base, height = row["y"], row["row"]["height"]
     slots = [snap(base + 0.3 + k * TRACK_PITCH) for k in range(int((height - 0.6 - TRACK) / TRACK_PITCH) + 1)]
     used = {slot: [] for slot in slots}
     tracks = []
 
-    def span_of(net, terminals):
-        x0 = min(t.x0 for t in terminals)
-        x1 = max(t.x1 for t in terminals)
-        for c0, c1 in columns.get(net, []) + power.get(net, []):
-            x0, x1 = min(x0, c0), max(x1, c1)
-        return x0, x1
+    def span_of(net, landings):
+        edges = [edge for landing in landings for edge in (landing.x0, landing.x1)]
+        edges += [edge for column in columns.get(net, []) + power.get(net, []) for edge in column]
+        return min(edges), max(edges)
 
     order = sorted(nets, key=lambda net: (-(span_of(net, nets[net])[1] - span_of(net, nets[net])[0])))
     for net in order:
-        terminals = nets[net]
-        low = max(t.y0 for t in terminals) + 0.25
-        high = min(t.y1 for t in terminals) - 0.25 - TRACK
-        x0, x1 = span_of(net, terminals)
+        landings = nets[net]
+        low = max(landing.y0 for landing in landings) + 0.25
+        high = min(landing.y1 for landing in landings) - 0.25 - TRACK
+        x0, x1 = span_of(net, landings)
         for slot in slots:
             if low <= slot <= high and all(x1 + 0.4 < a or b + 0.4 < x0 for a, b in used[slot]):
                 used[slot].append((x0, x1))
-                tracks.append((net, slot, x0, x1, terminals))
+                tracks.append((net, slot, x0, x1, landings))
                 break
         else:
             raise RuntimeError(f"no room for a track of {net} in the row at y = {base}")
@@ -347,30 +350,33 @@ def plan_tracks(row, columns, power):
 
 def main():
     if load_library() is None:
-        sys.exit("the SG13_dev PCell library did not load")
+        sys.exit("no SG13_dev library: is PDK_ROOT set to the kit?")
     devices = read_schematic(SCHEMATIC)
     drawing = Drawing("vga_stage")
     placed = place_rows(drawing, devices)
 
     left = min(row["left"] for row in placed)
     right = max(row["right"] for row in placed)
+
+    # Supply columns run over the outer devices, since nothing else in the
+    # rows uses Metal4.
+    inner = POWER_COLUMN + 0.6
     power = {
-        "vdd": [(left - 1.0 - POWER_COLUMN, left - 1.0), (right + 1.0, right + 1.0 + POWER_COLUMN)],
-        "vss": [(left - 3.0 - 2 * POWER_COLUMN, left - 3.0 - POWER_COLUMN),
-                (right + 3.0 + POWER_COLUMN, right + 3.0 + 2 * POWER_COLUMN)],
+        "vss": [(left, left + POWER_COLUMN), (right - POWER_COLUMN, right)],
+        "vdd": [(left + inner, left + inner + POWER_COLUMN), (right - inner - POWER_COLUMN, right - inner)],
     }
-    columns, rows_of = plan_columns(placed, left, right)
+    columns = plan_columns(placed, left + 2 * inner, right - 2 * inner)
 
     # tracks and their vias
     heights = {}
     for row in placed:
-        for net, y, x0, x1, terminals in plan_tracks(row, columns, power):
+        for net, y, x0, x1, landings in plan_tracks(row, columns, power):
             drawing.box("metal3", x0, y, x1, y + TRACK)
-            for terminal in terminals:
-                if terminal.layer == "metal1":
-                    drawing.stack("metal1", "metal3", terminal.x0, y, terminal.x1, y + TRACK)
+            for landing in landings:
+                if landing.layer == "metal1":
+                    drawing.stack("metal1", "metal3", landing.x0, y, landing.x1, y + TRACK)
                 else:
-                    drawing.cuts("via2", terminal.x0 + 0.05, y + 0.05, terminal.x1 - 0.05, y + TRACK - 0.05)
+                    drawing.cuts("via2", landing.x0 + 0.05, y + 0.05, landing.x1 - 0.05, y + TRACK - 0.05)
             for c0, c1 in columns.get(net, []) + power.get(net, []):
                 drawing.cuts("via3", c0 + 0.05, y + 0.05, c1 - 0.05, y + TRACK - 0.05)
             heights.setdefault(net, []).append(y)
@@ -386,7 +392,8 @@ def main():
 
     # one n-well over the PMOS rows, tied above and below
     wells = [row for row in placed if row["row"]["kind"] == "pmos"]
-    x0, x1 = power["vdd"][0][0], power["vdd"][1][1]
+    x0 = min([power["vdd"][0][0]] + [row["left"] for row in wells]) - 0.5
+    x1 = max([power["vdd"][1][1]] + [row["right"] for row in wells]) + 0.5
     well_low = wells[0]["y"] - 2.6
     well_high = wells[-1]["y"] + wells[-1]["row"]["height"] + 0.9
     for tie in (well_low, well_high):
@@ -396,16 +403,15 @@ def main():
         heights.setdefault("vdd", []).append(tie)
     drawing.box("nwell", x0 - 0.5, well_low - 0.5, x1 + 0.5, well_high + 1.5)
 
-    # columns and port labels
+    # columns and pins
     for net, spans in list(columns.items()) + list(power.items()):
         y0, y1 = min(heights[net]) - 0.3, max(heights[net]) + TRACK + 0.3
         if y1 - y0 < 2.0:
             y1 = y0 + 2.0
-        for c0, c1 in spans:
-            drawing.box("metal4", c0, y0, c1, y1)
+        for column in spans:
+            drawing.box("metal4", column[0], y0, column[1], y1)
         if net in PORTS:
-            c0, c1 = spans[0]
-            drawing.pin(net, c0, y1 - 1.0, c1, y1)
+            drawing.pin(net, spans[0][0], y1 - 1.0, spans[0][1], y1)
 
     missing = [net for net in PORTS if net not in columns and net not in power]
     if missing:
