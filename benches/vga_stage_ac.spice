@@ -1,4 +1,4 @@
-* tulvga VGA ac: the stage alone at code 15, driven by stage 1 and loaded as in the chain
+* tulvga VGA ac: the stage at code 15, driven by stage 1 and loaded as in the chain
 .include "$ROOT/benches/cells.spice"
 .include "$ROOT/benches/bias_source.spice"
 
