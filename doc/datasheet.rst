@@ -29,8 +29,9 @@ CMFB amplifier.
                                                            +-- offset_search <+ <-- clk, rst_n
 
 Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors
-and cap_cmim capacitors. The fixed-gain stage is drawn from the kit's PCells
-and every chain figure below is simulated with it extracted. offset_search is
+and cap_cmim capacitors. Both gain stages and the CMFB amplifier are drawn
+from the kit's PCells, and every chain figure below is simulated with them
+extracted. The offset DAC and the comparator are not drawn yet. offset_search is
 synthesisable SystemVerilog. It runs in the chip's digital domain, and the
 benches simulate it with the transistors through ngspice's d_cosim.
 
@@ -181,9 +182,9 @@ worst of 20 fixed-seed samples at ss_cold and ss_hot.
 
 The source column says what was simulated:
 
-- extracted: the fixed-gain stage extracted from its drawn layout
-  (capacitance only) and the other blocks on their schematics, with the
-  search logic co-simulated where it acts;
+- extracted: both gain stages and both CMFB amplifiers extracted from
+  their drawn layouts (capacitance only), the offset DAC and the comparator
+  on their schematics, with the search logic co-simulated where it acts;
 - model: the real-number model, with its parameters from block simulations
   of the same corner (the model rows), or the logic's testbench around it;
 - extracted (routed): offset_search after the OpenROAD flow, with the
@@ -205,17 +206,35 @@ samples, input-referred at code 15.
 Area
 ----
 
-The fixed-gain stage measures 211.0 x 238.6 um (50,342 um2) as drawn by
-layout/fixed_gain_stage.py, from the same sign-off run (its DRC and LVS
-pass). The other analog blocks are not drawn yet. offset_search after the
-flow in that run takes 1916 um2 of standard cells, 19% of its core, in a
-140.64 x 147.42 um die.
+The drawn blocks, from the same sign-off run (each one DRC clean with the
+kit's deck and LVS matched in its own configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+   * - fixed_gain_stage
+     - 211.0 x 238.6
+     - 50,342
+   * - vga_stage
+     - 109.7 x 179.9
+     - 19,741
+   * - cmfb_amp (one of two)
+     - 82.0 x 52.3
+     - 4,294
+
+The signal path takes 78,671 um2 with both CMFB amplifiers. The offset DAC
+and the comparator are not drawn yet. offset_search after the flow in that
+run takes 1916 um2 of standard cells, 19% of its core, in a 140.64 x 147.42
+um die.
 
 Curves
 ------
 
-All curves come from the sign-off run of the tables, with the fixed-gain
-stage extracted.
+All curves come from the sign-off run of the tables, with the signal path
+extracted.
 
 .. figure:: plots/gain_response.png
 
@@ -243,6 +262,14 @@ stage extracted.
 .. figure:: fixed_gain_stage_layout.png
 
    Layout of the fixed-gain stage.
+
+.. figure:: vga_stage_layout.png
+
+   Layout of the VGA stage.
+
+.. figure:: cmfb_amp_layout.png
+
+   Layout of the CMFB amplifier.
 
 Model for chip simulation
 -------------------------

@@ -998,3 +998,46 @@ at least 21.48 mV over the 40 samples (dac bench). The smaller mirror's
 mismatch shifts the equaliser's offset, which moves every cell's current
 alike, so it shows as a DAC gain error within the range row, not as a step
 error.
+
+VGA stage layout
+----------------
+The VGA is drawn by layout/vga_stage.py in 109.7 x 179.9 um (19,741 um2).
+The tails, the fixed sinks and the bias diode's copies sit in eight rows of
+abutted two-finger units in a common-centroid pattern, the mirrors in two
+PMOS rows with each side interdigitated 1:2 (m3 m2 m3) and dummies, and the
+degeneration array in one row of 22 units with dummies, mirror-symmetric,
+with the five switches between its halves. Tracks run over the rows and
+columns over the devices, so there are no routing channels. The wiring adds
+2,501 fF in all, about 42 fF on each output.
+
+The degeneration array is built from one unit rppd, w=1u l=27.6u (7.2k).
+The always-on and bit 0 halves are two units in series, bit 1 is one unit,
+and bits 2 and 3 are two and four units in parallel, so the code steps
+track. By the rppd model the series halves rise about 0.5% and the parallel
+halves fall 0.6 and 0.9%, because each unit carries its own end
+resistance (a hand estimate). The gain at code 15 moved by less than
+0.05 dB on the schematic.
+
+A first drawing put the tails and sinks at 32 um fingers and the mirrors at
+20 um fingers. At ff_hot the chain gain fell from 35.2 to 32.9 dB and the
+VGA's own gain from 17.8 to 15.5 dB, because the tails and sinks mirror a
+diode drawn with 8 um fingers and the cascode-gate replica copies 10 um
+fingers, and a ratio holds only at equal finger width. The finger counts of
+the schematic were restored (ng=48, 40, 32/64/12 and 8) and the gain came
+back to 35.26 dB. The end dummies first shared their group's gate bar, so
+LVS counted them as devices, and single-finger 0.13 um switches failed
+Cnt.g where the poly bar was narrower than its contact; both were redrawn.
+
+The first routing gave the VGA 45.7 MHz alone (its output over stage 1's)
+extracted at ff_hot, against 50.5 MHz on the schematic, with 64 fF on each
+output. With the cascodes, the output sinks and the load resistors moved to
+the output column's side, the outputs carry 42 fF and the VGA alone gives
+48.3 MHz. Its own row first asked 59 MHz of the VGA alone, taken from two
+real poles with stage 1 at its 150 MHz floor. That misses at every corner,
+on the schematic too (45.2 to 56.3 MHz extracted), because stage 1 is not a
+simple pole: its degeneration zero sits near the VGA's output pole by
+design and lifts the chain above the VGA alone (56.7 MHz against 48.3 at
+ff_hot). The row vga_bw therefore holds the VGA driven by the drawn stage 1
+and loaded as in the chain to the chain's 55 MHz (vga_stage_ac bench, 56.7
+to 82.5 MHz over the corners, both stages extracted, the CMFB amplifiers,
+DAC and comparator on their schematics).

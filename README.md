@@ -14,8 +14,9 @@ and a SystemVerilog successive-approximation search trim the offset after
 reset.
 
 Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors and
-cap_cmim capacitors. The fixed-gain stage is drawn by a klayout.db script from
-the kit's PCells and simulated extracted in every chain bench. The search logic
+cap_cmim capacitors. Both gain stages and the CMFB amplifier are drawn by
+klayout.db scripts from the kit's PCells and simulated extracted in every chain
+bench. The offset DAC and the comparator are not drawn yet. The search logic
 is simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ```
@@ -33,9 +34,10 @@ is simulated with the transistors through ngspice's d_cosim and Verilator.
 The datasheet, doc/datasheet.rst, gives every figure at each corner with its
 worst, typical and best value and what was simulated, the pins and their
 levels, the start-up sequence and the main curves. The table below comes from
-the same sign-off run. Chain figures are simulated with the fixed-gain stage
-extracted from its drawn layout (capacitance only) and the other blocks on
-their schematics. signoff's own table labels these rows "on the schematic",
+the same sign-off run. Chain figures are simulated with the signal path
+extracted from its drawn layouts (capacitance only): both gain stages and both
+CMFB amplifiers. The offset DAC and the comparator are on their schematics.
+signoff's own table labels these rows "on the schematic",
 because a configuration of kind models makes no distinction. Model rows come
 from the real-number model, and rows with mismatch give the worst of 20
 fixed-seed samples at ss_cold and ss_hot.
@@ -132,19 +134,34 @@ no new trim.
 
 ## Layout
 
-The fixed-gain stage is drawn by layout/fixed_gain_stage.py (`make layout`,
-which writes build/layout/fixed_gain_stage.gds) from the kit's PCells: a
-cross-coupled quad input pair, interdigitated PMOS mirrors with dummies,
-matched rppd resistors with dummies, substrate ties within 15 um of every N+
-area, and every port labelled on Metal4. It measures 211.0 x 238.6 um
-(50,342 um2). `signoff run signoff/fixed_gain_stage.toml` checks its DRC with
-the kit's deck, its LVS and its extraction, and holds the stage alone to
-stage1_bw. `make rules` measures rule LU.b and the wide-metal spacing rules
-with the project's own script, as the specification asks. It also catches a
-case that the kit's deck passes: two 0.5 um Metal1 lines 0.20 um apart over
-a 5 um run, which the kit's M1.e rule gives no item for.
+Three analog blocks are drawn, each by its own short script in layout/ from
+the kit's PCells (`make layout` writes build/layout/BLOCK.gds), with the
+kit's layers, PCell placement, via cuts and pin labels shared in
+layout/kit.py. Every port is labelled on Metal4.
+
+| Block | Script | Size (um) | Area (um2) | Matching |
+|---|---|---|---|---|
+| fixed_gain_stage | layout/fixed_gain_stage.py | 211.0 x 238.6 | 50,342 | cross-coupled quad input pair, interdigitated PMOS mirrors and matched rppd resistors with dummies |
+| vga_stage | layout/vga_stage.py | 109.7 x 179.9 | 19,741 | common-centroid quad input pair, 1:2 interdigitated mirrors and cascodes, degeneration array from one unit rppd with dummies, tails and sinks in a common-centroid array |
+| cmfb_amp | layout/cmfb_amp.py | 82.0 x 52.3 | 4,294 | ABBA input pair and mirror load with dummies, one cell for both stages |
+| Signal path, with two CMFB amplifiers | | | 78,671 | the offset DAC and the comparator are not drawn yet |
+
+Each block has its own configuration in signoff/ (kind analog), which checks
+its DRC with the kit's deck, its LVS and its extraction (capacitance only),
+holds one row on the block alone and plants one layout fault that LVS must
+catch: stage1_bw (stage 1 into the VGA input), vga_bw (the VGA driven by
+the drawn stage 1 and loaded as in the chain) and cmfb_ugf (the amplifier's
+unity-gain frequency into the VGA's translator). `make rules` measures rule
+LU.b and the wide-metal spacing rules on every drawn block with the
+project's own script, as the specification asks. It also catches a case
+that the kit's deck passes: two 0.5 um Metal1 lines 0.20 um apart over a
+5 um run, which the kit's M1.e rule gives no item for.
 
 ![fixed-gain stage layout](doc/fixed_gain_stage_layout.png)
+
+![VGA stage layout](doc/vga_stage_layout.png)
+
+![CMFB amplifier layout](doc/cmfb_amp_layout.png)
 
 ## Sign-off
 
