@@ -2,7 +2,7 @@
 .subckt vga_stage inp inn outp outn cmsense cmref cmctrl cmbias g0 g1 g2 g3 ib vdd vss
 
 * bias diode
-xmb ib vbn vss vss sg13_lv_nmos w=16u l=4u ng=2           ; pin at one Vgs
+xmb ib vbn vss vss sg13_lv_nmos w=16u l=4u ng=1           ; pin at one Vgs
 xrf ib vbn vss rppd w=0.5u l=10u                         ; 5.3k, a 0.2 us filter with the 40 pF of gates on vbn
 
 * input pair
@@ -12,8 +12,8 @@ xm1n dn inn sn vss sg13_lv_nmos w=120u l=0.3u ng=8
 * split tails
 * Long and wide, because their V_DS follows stage 1's output common mode
 * from 0.19 V at ss_cold to 0.65 V at ff_hot.
-xmtp sp vbn vss vss sg13_lv_nmos w=384u l=4u ng=48       ; 24 x the diode
-xmtn sn vbn vss vss sg13_lv_nmos w=384u l=4u ng=48
+xmtp sp vbn vss vss sg13_lv_nmos w=384u l=4u ng=24       ; 24 x the diode
+xmtn sn vbn vss vss sg13_lv_nmos w=384u l=4u ng=24
 
 * degeneration array, G_u (1 + code)
 * Every branch half is made of one unit, w=1u l=27.6u (7.2k), in series or
@@ -58,11 +58,14 @@ xr32d b31 sn vss rppd w=1u l=27.6u
 * The mirror runs in weak inversion, so it needs only 0.23 V under the
 * cascode, and its width lowers the impedance at the pair's drain without
 * loading the output. The cascode keeps the mirror's r_o off R_L.
-xm2p dp dp vdd vdd sg13_lv_pmos w=320u l=0.3u ng=32
-xm3p cp dp vdd vdd sg13_lv_pmos w=640u l=0.3u ng=64      ; K = 2
+* The cascodes keep 10 um fingers to match the 3.4 um replica that sets vcas.
+* The lv PMOS model needs more V_SG at wider fingers (40 mV more at 20 um and
+* 190 mV at 40 um, ff_hot), which would push cp up into the mirror's V_DS.
+xm2p dp dp vdd vdd sg13_lv_pmos w=320u l=0.3u ng=16
+xm3p cp dp vdd vdd sg13_lv_pmos w=640u l=0.3u ng=32      ; K = 2
 xmap outp vcas cp vdd sg13_lv_pmos w=120u l=0.3u ng=12
-xm2n dn dn vdd vdd sg13_lv_pmos w=320u l=0.3u ng=32
-xm3n cn dn vdd vdd sg13_lv_pmos w=640u l=0.3u ng=64
+xm2n dn dn vdd vdd sg13_lv_pmos w=320u l=0.3u ng=16
+xm3n cn dn vdd vdd sg13_lv_pmos w=640u l=0.3u ng=32
 xman outn vcas cn vdd sg13_lv_pmos w=120u l=0.3u ng=12
 
 * loads and common-mode sense
@@ -72,9 +75,9 @@ xrsp outp cmsense vss rppd w=0.5u l=152u                 ; 10 R_L
 xrsn outn cmsense vss rppd w=0.5u l=152u
 
 * fixed sinks, cascoded
-xmfp fp vbn vss vss sg13_lv_nmos w=320u l=4u ng=40       ; 200 uA
+xmfp fp vbn vss vss sg13_lv_nmos w=320u l=4u ng=20       ; 200 uA
 xmkp outp kg fp vss sg13_lv_nmos w=40u l=0.4u ng=5
-xmfn fn vbn vss vss sg13_lv_nmos w=320u l=4u ng=40
+xmfn fn vbn vss vss sg13_lv_nmos w=320u l=4u ng=20
 xmkn outn kg fn vss sg13_lv_nmos w=40u l=0.4u ng=5
 
 * controlled sinks, driven as in stage 1
@@ -88,13 +91,13 @@ xmcn outn cd vss vss sg13_lv_nmos w=32u l=2u ng=8
 * cascode gate, a 1/35 replica of the cascode 0.26 V below vdd
 xrt vdd pt vss rppd w=0.5u l=50u                         ; 26k
 xmcr vcas vcas pt vdd sg13_lv_pmos w=3.4u l=0.3u ng=1
-xmsr vcas vbn vss vss sg13_lv_nmos w=16u l=4u ng=2        ; 10 uA
+xmsr vcas vbn vss vss sg13_lv_nmos w=16u l=4u ng=1        ; 10 uA
 
 * common-mode reference, 0.49 to 0.54 V below vdd over the corners
 * A fixed drop below vdd keeps the cascode and the mirror in saturation at
 * every supply, and the level stays above 0.5 V for the DAC and comparator.
 xrx vdd cmref vss rppd w=0.5u l=92u                      ; 48k
-xmsx cmref vbn vss vss sg13_lv_nmos w=16u l=4u ng=2
+xmsx cmref vbn vss vss sg13_lv_nmos w=16u l=4u ng=1
 
 * cascode gate for the fixed sinks
 xrq vdd aq vss rppd w=0.5u l=50u

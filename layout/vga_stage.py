@@ -19,30 +19,37 @@ SEGMENTS = {"rsp": 5, "rsn": 5, "rt": 4, "rq": 4, "rc": 4, "rx": 8, "rk": 3}
 ARRAY_P = ["ru1a", "r31a", "r01b", "r31b", "r21a", "r11", "r21b", "r31c", "r01a", "r31d", "ru1b"]
 ARRAY_N = [name[:2] + "2" + name[3:] for name in ARRAY_P][::-1]
 
-# Tail and sink units in eight rows, alternately SINK_ROW and its mirror image
+# Tail and sink units in four rows, alternately SINK_ROW and its mirror image
 # with the sides swapped, so the four devices share one centroid.
 SINK_ROW = ["mtp", "mtn", "mfp", "mfn", "mfp", "mtp", "mtn", "mfn", "mtn", "mfp", "mtp"]
 SWAP = {"mtp": "mtn", "mtn": "mtp", "mfp": "mfn", "mfn": "mfp"}
 SINK_ROW_TURNED = [SWAP[name] for name in SINK_ROW[::-1]]
 
-# Mirrors split between two rows, each side's half interdigitated 1:2, with
-# the cascodes at the outer ends beside the load resistors' column
+# The bias diode and the other single fingers on vbn sit at the ends of the
+# middle rows, beside the units they set. The lone dummy balances the row.
+SINK_ENDS = {1: ("mb", "msr"), 2: ("msx", "dummy")}
+
+# Mirrors interdigitated 1:2 in one row, with the cascodes at the outer ends
+# beside the load resistors' column
 MIRROR_P = ["m3p", "m2p", "m3p"] * 8
 MIRROR_N = ["m3n", "m2n", "m3n"] * 8
 
 
 def sink_row(index):
     units = SINK_ROW if index % 2 == 0 else SINK_ROW_TURNED
-    return dict(kind="nmos", height=8, tie_below=index % 2 == 0,
-                items=[["dummy"] + units + ["dummy"]])
+    left, right = SINK_ENDS.get(index, (None, None))
+    items = [["dummy"] + units + ["dummy"]]
+    if left:
+        items = [left] + items + [right]
+    return dict(kind="nmos", height=16, dummy_l=4, tie_below=index % 2 == 0, items=items)
 
 
 # Rows from bottom to top. A list is a group of abutted two-finger units that
 # share source and gate, with a one-finger dummy at each end. "name/k" is one
 # of k equal parts of a device, "dummy" a lone dummy of the row's length.
-ROWS = [sink_row(index) for index in range(8)] + [
+ROWS = [sink_row(index) for index in range(4)] + [
     dict(kind="nmos", height=15, dummy_l=0.3, tie_below=True,
-         items=["rx", "mb", "msr", "mcd", "dummy", "m1n/2", "m1p/2", "dummy", "mkd", "msx",
+         items=["rx", "mcd", "dummy", "m1n/2", "m1p/2", "dummy", "mkd",
                 "rf", "rk"]),
     dict(kind="nmos", height=15, dummy_l=0.3, tie_below=True,
          items=["mcp", "mkp", "rt", "rq", "dummy", "m1p/2", "m1n/2", "dummy", "rc", "rct",
@@ -50,12 +57,9 @@ ROWS = [sink_row(index) for index in range(8)] + [
     dict(kind="nmos", height=30.4, tie_below=True,
          items=["rsp", "rlp", "rdummy"] + ARRAY_P + ["su", "s0", "s1", "s2", "s3"]
          + ARRAY_N + ["rdummy", "rln", "rsn"]),
-    dict(kind="pmos", height=10, bar="below", well="first",
-         items=["map/2", ["dummy"] + MIRROR_P + ["dummy"], "mcr", "mq",
-                ["dummy"] + MIRROR_N + ["dummy"], "man/2"]),
-    dict(kind="pmos", height=10, bar="above", well="last",
-         items=["map/2", ["dummy"] + MIRROR_P + ["dummy"], "mcb", "mct",
-                ["dummy"] + MIRROR_N + ["dummy"], "man/2"]),
+    dict(kind="pmos", height=20, bar="below", well=("first", "last"),
+         items=["map", ["dummy"] + MIRROR_P + ["dummy"], "mcr", "mq", "mcb", "mct",
+                ["dummy"] + MIRROR_N + ["dummy"], "man"]),
 ]
 
 SPACE = 1.2
@@ -271,7 +275,7 @@ def place_rows(drawing, devices):
         else:
             tie = None
             y += ROW_GAP + margin
-        if row.get("well") == "first":
+        if "first" in row.get("well", ()):
             y += 2.6
         y = snap(y)
         landings = []
@@ -282,7 +286,7 @@ def place_rows(drawing, devices):
         top = y + row["height"] + margin
         placed.append(dict(row=row, y=y, tie=tie, landings=landings, left=-total / 2, right=total / 2))
         y = top
-        if row.get("well") == "last":
+        if "last" in row.get("well", ()):
             y += 1.9
     return placed
 
