@@ -30,8 +30,9 @@ CMFB amplifier.
 
 Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors
 and cap_cmim capacitors. Both gain stages and the CMFB amplifier are drawn
-from the kit's PCells, and every chain figure below is simulated with them
-extracted. The offset DAC and the comparator are not drawn yet. offset_search is
+from the kit's PCells. Every chain figure below is simulated with stage 1 and
+both CMFB amplifiers extracted and the VGA on its schematic, without wire
+loads. The offset DAC and the comparator are not drawn yet. offset_search is
 synthesisable SystemVerilog. It runs in the chip's digital domain, and the
 benches simulate it with the transistors through ngspice's d_cosim.
 
@@ -182,9 +183,12 @@ worst of 20 fixed-seed samples at ss_cold and ss_hot.
 
 The source column says what was simulated:
 
-- extracted: both gain stages and both CMFB amplifiers extracted from
-  their drawn layouts (capacitance only), the offset DAC and the comparator
-  on their schematics, with the search logic co-simulated where it acts;
+- extracted: stage 1 and both CMFB amplifiers extracted from their drawn
+  layouts (capacitance only), the VGA, the offset DAC and the comparator on
+  their schematics, with the search logic co-simulated where it acts. With
+  the VGA extracted as well, the chain gave 56.7 MHz of bandwidth at ff_hot
+  and 49.5 mV of trim_offset_code0 at ss_cold sample 3, and it does not yet
+  fit CI's time (the project's pending list);
 - model: the real-number model, with its parameters from block simulations
   of the same corner (the model rows), or the logic's testbench around it;
 - extracted (routed): offset_search after the OpenROAD flow, with the
@@ -219,13 +223,13 @@ kit's deck and LVS matched in its own configuration):
      - 211.0 x 238.6
      - 50,342
    * - vga_stage
-     - 109.7 x 179.9
-     - 19,741
+     - 119.3 x 169.0
+     - 20,163
    * - cmfb_amp (one of two)
      - 82.0 x 52.3
      - 4,294
 
-The signal path takes 78,671 um2 with both CMFB amplifiers. The offset DAC
+The signal path takes 79,093 um2 with both CMFB amplifiers. The offset DAC
 and the comparator are not drawn yet. offset_search after the flow in that
 run takes 1916 um2 of standard cells, 19% of its core, in a 140.64 x 147.42
 um die.
@@ -233,8 +237,8 @@ um die.
 Curves
 ------
 
-All curves come from the sign-off run of the tables, with the signal path
-extracted.
+All curves come from the sign-off run of the tables, with stage 1 and both
+CMFB amplifiers extracted.
 
 .. figure:: plots/gain_response.png
 

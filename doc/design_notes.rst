@@ -1001,14 +1001,16 @@ error.
 
 VGA stage layout
 ----------------
-The VGA is drawn by layout/vga_stage.py in 109.7 x 179.9 um (19,741 um2).
-The tails, the fixed sinks and the bias diode's copies sit in eight rows of
-abutted two-finger units in a common-centroid pattern, the mirrors in two
-PMOS rows with each side interdigitated 1:2 (m3 m2 m3) and dummies, and the
+The VGA is drawn by layout/vga_stage.py in 119.3 x 169.0 um (20,163 um2).
+The tails, the fixed sinks and the bias diode's copies sit in four rows of
+abutted two-finger units of 16 um fingers in a common-centroid pattern, with
+the diode and its copies at the ends of the middle rows, the mirrors and
+cascodes in one PMOS row with each side interdigitated 1:2 (m3 m2 m3) and
+dummies, and the
 degeneration array in one row of 22 units with dummies, mirror-symmetric,
 with the five switches between its halves. Tracks run over the rows and
-columns over the devices, so there are no routing channels. The wiring adds
-2,501 fF in all, about 42 fF on each output.
+columns over the devices, so there are no routing channels. The first
+drawing's wiring added 2,501 fF in all, about 42 fF on each output.
 
 The degeneration array is built from one unit rppd, w=1u l=27.6u (7.2k).
 The always-on and bit 0 halves are two units in series, bit 1 is one unit,
@@ -1041,3 +1043,48 @@ ff_hot). The row vga_bw therefore holds the VGA driven by the drawn stage 1
 and loaded as in the chain to the chain's 55 MHz (vga_stage_ac bench, 56.7
 to 82.5 MHz over the corners, both stages extracted, the CMFB amplifiers,
 DAC and comparator on their schematics).
+
+The VGA extracted in the chain
+------------------------------
+With the VGA's layout key in the chain configuration, ``make signoff`` took
+330 CPU-minutes (50 minutes on 8 cores) against 128 for the CI run before,
+and one cal run 254 s against 93 s. Magic extracts every drawn finger as its
+own transistor, so the VGA went from about 60 model instances on the
+schematic (one instance with ng=48 is one evaluation) to 546, and the chain
+from about 700 to 1,190. That run met every row but two. trim_offset_code0
+gave 49.50 mV at ss_cold sample 3, with 2 of the 40 samples above 40 mV,
+because the extracted netlist draws fresh mismatch samples and the VGA's
+mirror keeps the row near its limit (Output offset at code 0 after one
+trim). The VGA loop's margin fell to 50.81 degrees at ff_cold. The bandwidth
+was 56.74 MHz at ff_hot, gain_step_settling at most 33.97 ns and the DAC
+equaliser at least 55.57 degrees. gain_max_supply_ends stayed pending
+(34.08 dB).
+
+Three ways to cut the time were tried on one cal run at tt:
+
+- Wider fingers: the diode xmb and every device mirrored from vbn at 16 um
+  (xmb, xmsr and xmsx one finger each, the tails 24, the fixed sinks 20) and
+  the PMOS mirrors at 20 um (xm2 16, xm3 32). The cascodes keep 10 um, since
+  their gate comes from the 3.4 um replica. The extracted VGA has 348
+  devices and the run takes 219 s. At 40 um the lv PMOS model needs 190 mV
+  more V_SG at the same current density (42 mV at 20 um, ff_hot), so the
+  VGA's own gain fell from 17.8 to 10.3 dB, and a 40 um finger's middle was
+  21 um from its n-well ties (LU.a). With 20 um fingers the chain gives
+  35.20 dB and 56.4 MHz at ff_hot against 35.29 dB and 56.7 MHz.
+- Starting the cal bench from the settled op instead of the supply ramp
+  saved little (239 s under load), so the time is spent after release, in
+  the search and the tone.
+- reltol=1e-3 instead of 1e-4 gave 154 s with the same printed figures at
+  tt (residual 98.647 against 98.646 uV, THD -46.72 against -46.71 dBc). It
+  is not in the design, because reltol=1e-4 is what keeps SG13G2's MOS clear
+  of 'timestep too small' (known traps), and a whole run over the corners
+  and samples with it was not made.
+
+Together these would still leave the chain near 170 CPU-minutes. Until the
+extracted netlist is smaller (a netlist of our own with parallel fingers
+merged, which signoff accepts when it matches the schematic and holds at
+least half of Magic's capacitance) and the VGA's mirror offset comes down,
+the chain configuration keeps the VGA on its schematic, without wire loads,
+and the case is listed in signoff/pending (vga_extracted_in_chain). The VGA
+is signed off extracted in its own configuration, where vga_bw gives 56.4 to
+81.7 MHz over the corners.

@@ -15,8 +15,9 @@ reset.
 
 Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors and
 cap_cmim capacitors. Both gain stages and the CMFB amplifier are drawn by
-klayout.db scripts from the kit's PCells and simulated extracted in every chain
-bench. The offset DAC and the comparator are not drawn yet. The search logic
+klayout.db scripts from the kit's PCells. Stage 1 and both CMFB amplifiers are
+simulated extracted in every chain bench, the VGA in its own configuration
+(see signoff/pending). The offset DAC and the comparator are not drawn yet. The search logic
 is simulated with the transistors through ngspice's d_cosim and Verilator.
 
 ```
@@ -34,9 +35,11 @@ is simulated with the transistors through ngspice's d_cosim and Verilator.
 The datasheet, doc/datasheet.rst, gives every figure at each corner with its
 worst, typical and best value and what was simulated, the pins and their
 levels, the start-up sequence and the main curves. The table below comes from
-the same sign-off run. Chain figures are simulated with the signal path
-extracted from its drawn layouts (capacitance only): both gain stages and both
-CMFB amplifiers. The offset DAC and the comparator are on their schematics.
+the same sign-off run. Chain figures are simulated with stage 1 and both CMFB
+amplifiers extracted from their drawn layouts (capacitance only). The VGA, the
+offset DAC and the comparator are on their schematics, and the VGA's schematic
+carries no wire loads. The VGA extracted is judged in its own configuration
+(vga_bw), and what it gave in the chain is in signoff/pending.
 signoff's own table labels these rows "on the schematic",
 because a configuration of kind models makes no distinction. Model rows come
 from the real-number model, and rows with mismatch give the worst of 20
@@ -142,9 +145,9 @@ layout/kit.py. Every port is labelled on Metal4.
 | Block | Script | Size (um) | Area (um2) | Matching |
 |---|---|---|---|---|
 | fixed_gain_stage | layout/fixed_gain_stage.py | 211.0 x 238.6 | 50,342 | cross-coupled quad input pair, interdigitated PMOS mirrors and matched rppd resistors with dummies |
-| vga_stage | layout/vga_stage.py | 109.7 x 179.9 | 19,741 | common-centroid quad input pair, 1:2 interdigitated mirrors and cascodes, degeneration array from one unit rppd with dummies, tails and sinks in a common-centroid array |
+| vga_stage | layout/vga_stage.py | 119.3 x 169.0 | 20,163 | common-centroid quad input pair, 1:2 interdigitated mirrors and cascodes, degeneration array from one unit rppd with dummies, tails and sinks in a common-centroid array |
 | cmfb_amp | layout/cmfb_amp.py | 82.0 x 52.3 | 4,294 | ABBA input pair and mirror load with dummies, one cell for both stages |
-| Signal path, with two CMFB amplifiers | | | 78,671 | the offset DAC and the comparator are not drawn yet |
+| Signal path, with two CMFB amplifiers | | | 79,093 | the offset DAC and the comparator are not drawn yet |
 
 Each block has its own configuration in signoff/ (kind analog), which checks
 its DRC with the kit's deck, its LVS and its extraction (capacitance only),
