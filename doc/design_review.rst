@@ -253,8 +253,15 @@ or says plainly that none is built yet.
      - The CMFB amplifier's compensation capacitor was split between the
        rails with a 2.2k zero resistor, which raised both loops by about
        10 degrees (VGA loop 58.6 deg, stage-1 loop 64.7 deg at ff_cold).
-       The equaliser, the code-0 offset and the settling get their room
-       with the VGA drawn.
+       With the amplifier drawn and extracted the loops keep 61.3 and 56.1
+       degrees at ff_cold (stability bench). The DAC equaliser's OTA mirror
+       went to 1 x 1 um, which gives 55.75 degrees at ss_cold, and
+       gain_step_settling came to 35.5 ns at ff_hot. trim_offset_code0 got
+       no room: the attempts at the VGA mirror cost the bandwidth, and with
+       the VGA drawn it misses (46.65 mV on its schematic, 49.50 mV
+       extracted), so it is pending. With the VGA extracted in the chain its
+       loop gave 50.81 degrees at ff_cold (design notes, "The VGA extracted
+       in the chain").
      - cmfb_fixed_phase_margin, cmfb_vga_phase_margin,
        dac_equaliser_phase_margin, trim_offset_code0 and gain_step_settling
        rows.
@@ -276,8 +283,10 @@ or says plainly that none is built yet.
    * - U9
      - Stage 1's layout is sparse (50,342 um2).
      - minor
-     - Comes with the blocks drawn next, which abut their rows.
-     - README areas for each drawn block, once drawn.
+     - The VGA (20,163 um2) and the CMFB amplifier (4,294 um2) are drawn
+       with abutted rows and straps over them. Stage 1 is not drawn again
+       yet.
+     - README and datasheet areas of each drawn block.
    * - V1
      - The supply moves the gain at every corner, not only at ff_hot.
      - serious
@@ -330,5 +339,8 @@ or says plainly that none is built yet.
        59.9 MHz with stage 1 extracted.
      - minor
      - Floors as simulated: at least 58 MHz with stage 1 extracted, at least
-       55 MHz with every block drawn.
-     - bandwidth row (59.87 MHz at ff_hot, stage 1 extracted).
+       55 MHz with every block drawn. With the VGA drawn, its own row
+       vga_bw holds the VGA driven by the drawn stage 1 to 55 MHz (56.4 MHz
+       at ff_hot), and the chain with the VGA extracted gave 56.74 MHz.
+     - bandwidth row (stage 1 and the CMFB amplifiers extracted); vga_bw in
+       the VGA's configuration.
