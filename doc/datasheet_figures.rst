@@ -1,6 +1,6 @@
 .. Written by scripts/datasheet.py. Do not edit.
 
-Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 UTC on 8 cores (SIGNOFF PASS on fixed_gain_stage, SIGNOFF OPEN on tulvga with only the pending gain_max_supply_ends missed).
+Figures from the sign-off run of .ci/run in a clean clone, 2026-12-26 at 00:21 UTC on 8 cores (SIGNOFF PASS on fixed_gain_stage, vga_stage and cmfb_amp, SIGNOFF OPEN on tulvga with only the pending gain_max_supply_ends and trim_offset_code0 missed).
 
 .. list-table::
    :header-rows: 1
@@ -48,65 +48,65 @@ Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 U
    * - gain_max
      - gain at maximum code
      - dB
-     - 36.24
-     - 36.55
-     - 34.83
-     - 36.85
-     - 35.22
-     - 34.83
-     - 36.24
-     - 36.24
+     - 36.21
+     - 36.51
+     - 34.78
+     - 36.82
+     - 35.16
+     - 34.78
+     - 36.21
+     - 36.21
      - at least 34.5 and at most 37.5
      - extracted
    * - bandwidth
      - -3 dB bandwidth at maximum gain, fixed-gain stage extracted
      - MHz
-     - 72.09
-     - 85.23
-     - 69.33
-     - 73.18
-     - 59.87
-     - 59.87
-     - 72.09
-     - 85.23
+     - 73.06
+     - 86.91
+     - 69.95
+     - 74.28
+     - 60.11
+     - 60.11
+     - 73.06
+     - 86.91
      - at least 50
      - extracted
    * - bandwidth_stretch
      - -3 dB bandwidth at maximum gain, stretch
      - MHz
-     - 72.09
-     - 85.23
-     - 69.33
-     - 73.18
-     - 59.87
-     - 59.87
-     - 72.09
-     - 85.23
+     - 73.06
+     - 86.91
+     - 69.95
+     - 74.28
+     - 60.11
+     - 60.11
+     - 73.06
+     - 86.91
      - at least 100 (stretch)
      - extracted
    * - thd
      - THD at 400 mVppd output, 5 MHz, maximum gain, 1.08 V
      - dBc
-     - -45.40
-     - -49.25
-     - -44.89
-     - -45.31
-     - -41.95
-     - -41.95
-     - -45.40
-     - -49.25
+     - -45.56
+     - -48.96
+     - -45.14
+     - -45.51
+     - -42.31
+     - -42.31
+     - -45.56
+     - -48.96
      - at most -40
      - extracted
    * - noise
      - input-referred noise density at 10 MHz, maximum gain, 85 C
      - nV/rtHz
-     - 15.16
-     - 16.01
-     - 16.01
+     - 15.15
+     - 16.00
+     - 16.00
      - 14.35
      - 14.35
-     - 16.01
-     - 15.16
+     - 16.00
+     - 15.15
      - 14.35
      - at most 18
      - extracted
@@ -114,52 +114,52 @@ Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 U
      - supply power at maximum gain
      - mW
      - 3.65
-     - 3.01
-     - 3.19
-     - 4.15
+     - 3.02
+     - 3.20
+     - 4.16
      - 4.30
      - 4.30
      - 3.65
-     - 3.01
+     - 3.02
      - at most 4.5
      - extracted
    * - dac_range
      - offset DAC range, input-referred at maximum gain, smaller of the two signs
      - mV
-     - 14.89
-     - 14.61
-     - 15.86
-     - 14.68
-     - 17.77
-     - 14.61
-     - 14.89
-     - 17.77
+     - 14.98
+     - 14.71
+     - 15.91
+     - 14.79
+     - 16.92
+     - 14.71
+     - 14.98
+     - 16.92
      - at least 10
      - extracted
    * - gain_max_supply_ends
      - gain at maximum code at both ends of the supply range, at each corner's process, passives and temperature
      - dB
-     - 36.67
-     - 37.40
-     - 34.83
-     - 36.85
-     - 34.01
-     - 34.01
-     - 36.67
-     - 36.67
+     - 36.64
+     - 37.37
+     - 34.78
+     - 36.82
+     - 33.94
+     - 33.94
+     - 36.64
+     - 36.64
      - at least 34.5 and at most 37.5
      - extracted
    * - thd_mismatch
      - THD at 400 mVppd output, 5 MHz, maximum gain, after the trim, over mismatch
      - dBc
      -  
-     - -45.83
-     - -43.99
+     - -44.08
+     - -42.76
      -  
      -  
-     - -43.99
+     - -42.76
      -  
-     - -45.83
+     - -44.08
      - at most -40
      - extracted
    * - cal_time
@@ -179,65 +179,65 @@ Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 U
      - residual input-referred offset after trim, with the comparator's offset
      - uV
      -  
-     - 331.1
-     - 327.3
+     - 356.3
+     - 359.1
      -  
      -  
-     - 331.1
+     - 359.1
      -  
-     - 327.3
+     - 356.3
      - at most 1000
      - extracted
    * - offset_residual_stretch
      - residual input-referred offset after trim, stretch
      - uV
      -  
-     - 331.1
-     - 327.3
+     - 356.3
+     - 359.1
      -  
      -  
-     - 331.1
+     - 359.1
      -  
-     - 327.3
+     - 356.3
      - at most 500 (stretch)
      - extracted
    * - cmfb_fixed_phase_margin
      - phase margin of the fixed-gain stage's common-mode loop
      - deg
-     - 73.12
-     - 79.29
-     - 80.11
-     - 64.70
-     - 69.30
-     - 64.70
-     - 73.12
-     - 80.11
+     - 70.17
+     - 75.37
+     - 77.80
+     - 61.26
+     - 67.22
+     - 61.26
+     - 70.17
+     - 77.80
      - at least 45
      - extracted
    * - cmfb_vga_phase_margin
      - phase margin of the VGA stage's common-mode loop
      - deg
-     - 67.33
-     - 72.50
-     - 74.60
-     - 58.65
-     - 61.51
-     - 58.65
-     - 67.33
-     - 74.60
+     - 65.42
+     - 70.40
+     - 73.21
+     - 56.12
+     - 59.53
+     - 56.12
+     - 65.42
+     - 73.21
      - at least 45
      - extracted
    * - model_gain
      - model against transistors, gain at maximum code
      - dB
-     - 0.00087
-     - 0.00057
-     - 0.00088
-     - 0.00078
+     - 0.00081
+     - 0.00059
+     - 0.00089
+     - 0.00075
      - 0.0012
      - 0.0012
-     - 0.00087
-     - 0.00057
+     - 0.00081
+     - 0.00059
      - at most 0.5
      - model
    * - logic_bench
@@ -321,105 +321,105 @@ Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 U
    * - peaking (project)
      - peaking of the chain response at maximum gain
      - dB
-     - 0.00054
-     - 0.027
-     - 0.00026
-     - 0.00071
-     - 0.0012
-     - 0.027
-     - 0.00054
-     - 0.00026
+     - 0.00049
+     - 0.045
+     - 0.00022
+     - 0.00067
+     - 0.0011
+     - 0.045
+     - 0.00049
+     - 0.00022
      - at most 1
      - extracted
    * - trim_offset_code0 (project)
      - output offset at gain code 0 after one trim at code 15
      - mV
      -  
-     - 33.71
-     - 30.89
+     - 46.65
+     - 24.62
      -  
      -  
-     - 33.71
+     - 46.65
      -  
-     - 30.89
+     - 24.62
      - at most 40
      - extracted
    * - trim_offset_code7 (project)
      - output offset at gain code 7 after one trim at code 15
      - mV
      -  
-     - 20.21
-     - 16.33
+     - 28.38
+     - 15.84
      -  
      -  
-     - 20.21
+     - 28.38
      -  
-     - 16.33
+     - 15.84
      - at most 40
      - extracted
    * - trim_5mv_powerup (project)
      - residual offset of a 5 mV input offset trimmed straight after power-up
      - uV
-     - 135.0
-     - 82.68
-     - 24.79
-     - 53.13
-     - 83.78
-     - 135.0
-     - 135.0
-     - 24.79
+     - 165.9
+     - 108.8
+     - 10.13
+     - 91.50
+     - 224.7
+     - 224.7
+     - 165.9
+     - 10.13
      - at most 1000
      - extracted
    * - trim_5mv_regain (project)
      - residual offset of a 5 mV input offset trimmed straight after a gain change from 0 to 15
      - uV
-     - 134.5
-     - 82.24
-     - 25.28
-     - 53.04
-     - 84.35
-     - 134.5
-     - 134.5
-     - 25.28
+     - 165.7
+     - 108.7
+     - 10.79
+     - 91.41
+     - 224.1
+     - 224.1
+     - 165.7
+     - 10.79
      - at most 1000
      - extracted
    * - dac_equaliser_phase_margin (project)
      - phase margin of the DAC's drain equaliser, worse of gain codes 0 and 15
      - deg
-     - 51.46
-     - 45.97
-     - 58.40
-     - 46.82
-     - 69.05
-     - 45.97
-     - 51.46
-     - 69.05
+     - 61.01
+     - 55.70
+     - 66.64
+     - 56.98
+     - 70.06
+     - 55.70
+     - 61.01
+     - 70.06
      - at least 45
      - extracted
    * - gain_step_settling (project)
      - output within 10 mV of its final value after a gain step 15 to 0 or 0 to 15, trim code 47 nulled
      - ns
-     - 37.85
-     - 34.39
-     - 35.63
-     - 36.28
-     - 40.90
-     - 40.90
-     - 37.85
-     - 34.39
+     - 33.87
+     - 31.39
+     - 31.93
+     - 33.06
+     - 35.04
+     - 35.04
+     - 33.87
+     - 31.39
      - at most 50
      - extracted
    * - dac_mid_step (project)
      - output step from DAC code 31 to 32 at gain code 15, in the sense the search keeps
      - mV
      -  
-     - 24.24
-     - 22.22
+     - 26.41
+     - 24.07
      -  
      -  
-     - 22.22
+     - 24.07
      -  
-     - 24.24
+     - 26.41
      - at least 0
      - extracted
    * - dac_bias_headroom (project)
@@ -438,77 +438,77 @@ Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 U
    * - model_gain_code15 (project)
      - model gain at code 15, at the 1 MHz tone
      - dB
-     - 36.24
-     - 36.55
-     - 34.83
-     - 36.85
-     - 35.22
-     - 34.83
-     - 36.24
-     - 36.24
+     - 36.20
+     - 36.51
+     - 34.78
+     - 36.82
+     - 35.16
+     - 34.78
+     - 36.20
+     - 36.20
      - at least 34.5 and at most 37.5
      - model
    * - model_gain_code7 (project)
      - model gain at code 7, 31.5 dB at tt
      - dB
-     - 31.55
-     - 32.07
-     - 30.24
-     - 32.08
-     - 30.42
-     - 30.24
-     - 31.55
-     - 31.55
+     - 31.47
+     - 31.97
+     - 30.13
+     - 32.00
+     - 30.32
+     - 30.13
+     - 31.47
+     - 31.47
      - at least 29 and at most 34
      - model
    * - model_gain_code0 (project)
      - model gain at code 0, 19.9 dB at tt
      - dB
-     - 19.90
-     - 21.88
-     - 19.09
-     - 19.94
-     - 17.53
-     - 17.53
-     - 19.90
-     - 19.90
+     - 19.70
+     - 21.66
+     - 18.84
+     - 19.77
+     - 17.32
+     - 17.32
+     - 19.70
+     - 19.77
      - at least 16.5 and at most 23
      - model
    * - model_bandwidth (project)
      - model bandwidth at code 15, one pole
      - MHz
-     - 72.08
-     - 85.24
-     - 69.33
-     - 73.16
-     - 59.87
-     - 59.87
-     - 72.08
-     - 85.24
+     - 73.05
+     - 86.91
+     - 69.95
+     - 74.26
+     - 60.11
+     - 60.11
+     - 73.05
+     - 86.91
      - at least 50
      - model
    * - model_dac_step (project)
      - model DAC step, input-referred at code 15, mean over the range
      - uV
-     - 474.6
-     - 468.3
-     - 505.4
-     - 467.7
-     - 558.6
-     - 558.6
-     - 474.6
-     - 474.6
+     - 477.5
+     - 470.7
+     - 506.8
+     - 471.2
+     - 532.6
+     - 532.6
+     - 477.5
+     - 477.5
      - at least 317 and at most 650
      - model
    * - model_dac_dnl (project)
      - model DAC, worst step against the mean step
      - LSB
      - 0.044
-     - 0.077
+     - 0.076
      - 0.059
      - 0.032
      - 0.025
-     - 0.077
+     - 0.076
      - 0.044
      - 0.025
      - at most 0.5
@@ -520,23 +520,23 @@ Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 U
      - 0.077
      - 0.091
      - 0.064
-     - 0.077
+     - 0.078
      - 0.091
      - 0.074
      - 0.064
      - at most 50
      - model
    * - stage1_bw (project)
-     - stage 1 alone into the VGA input; the chain needs 60 MHz, and a stage-1 pole at 2.5 times that costs the chain under 8% of its bandwidth
+     - stage 1 alone into the VGA input; its own poles must sit well above the chain's 55 MHz (every block drawn), so that the VGA's output pole and stage 1's degeneration zero set the chain's bandwidth
      - MHz
-     - 317.0
-     - 351.3
-     - 283.4
-     - 351.5
-     - 291.2
-     - 283.4
-     - 317.0
-     - 351.5
+     - 315.6
+     - 350.2
+     - 282.1
+     - 349.9
+     - 289.3
+     - 282.1
+     - 315.6
+     - 350.2
      - at least 150
      - extracted
 
@@ -552,71 +552,71 @@ Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 U
      - ff_cold
      - ff_hot
    * - Gain at code 7 (dB)
-     - 31.55
-     - 32.07
-     - 30.24
-     - 32.08
-     - 30.43
+     - 31.47
+     - 31.97
+     - 30.13
+     - 32.00
+     - 30.32
    * - Gain at code 0 (dB)
-     - 19.90
-     - 21.88
-     - 19.09
-     - 19.94
-     - 17.53
+     - 19.70
+     - 21.66
+     - 18.84
+     - 19.77
+     - 17.32
    * - Stage 1 gain (dB)
-     - 18.12
+     - 18.13
      - 18.20
      - 17.35
      - 18.45
-     - 17.44
+     - 17.45
    * - VGA gain at code 15 (dB)
-     - 18.11
-     - 18.35
-     - 17.49
-     - 18.40
-     - 17.77
+     - 18.08
+     - 18.30
+     - 17.43
+     - 18.37
+     - 17.71
    * - Stage-1 output common mode (V)
      - 0.787
-     - 0.610
-     - 0.662
+     - 0.609
+     - 0.661
      - 0.925
      - 0.977
    * - Output common mode (V)
-     - 0.682
-     - 0.541
-     - 0.541
-     - 0.824
-     - 0.831
+     - 0.676
+     - 0.535
+     - 0.534
+     - 0.819
+     - 0.825
    * - Decision noise, input-referred rms, 85 C, estimate from .noise (uV)
-     - 109.9
-     - 115.1
-     - 115.1
-     - 106.0
-     - 106.0
+     - 110.1
+     - 115.4
+     - 115.4
+     - 106.1
+     - 106.1
    * - Comparator offset at its input, nominal (uV)
-     - 4.79
-     - 5.13
-     - 4.92
+     - 4.76
+     - 5.14
+     - 4.91
      - 4.41
-     - 4.43
+     - 4.45
    * - Comparator decision delay after the falling clock edge (ns)
-     - 4.13
-     - 5.88
-     - 7.14
+     - 4.14
+     - 5.96
+     - 7.23
      - 2.75
-     - 4.17
+     - 4.18
    * - Comparator kick, peak on one input (mV)
-     - 136.7
-     - 74.46
-     - 76.08
-     - 201.6
-     - 203.7
+     - 134.9
+     - 72.76
+     - 73.93
+     - 199.9
+     - 202.1
    * - Gain-change time constant of the VGA alone (ns)
-     - 3.81
-     - 3.73
-     - 4.26
-     - 3.55
-     - 4.37
+     - 3.71
+     - 3.62
+     - 4.18
+     - 3.43
+     - 4.27
 
 
 .. list-table::
@@ -630,16 +630,16 @@ Figures from the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 U
      - ss_hot largest
      - samples
    * - Offset before trim (uV)
-     - 1483
-     - 2849
+     - 1517
+     - 4191
      - 20
-     - 1406
-     - 2927
+     - 1472
+     - 4188
      - 20
    * - Residual after trim (uV)
-     - 170.8
-     - 331.1
+     - 178.0
+     - 356.3
      - 20
-     - 148.6
-     - 327.3
+     - 175.7
+     - 359.1
      - 20

@@ -845,6 +845,12 @@ A first version of the cal bench set code 6 where it meant code 7, which
 showed as a 0.34 mV change of the code-7 offset. It was found by holding each
 code for a microsecond on a scratch copy, and fixed.
 
+The clean-clone CI runs then measured 1122 s of wall time and 7686 s (128
+minutes) of CPU time on 8 cores with stage 1 extracted, and 1252 s and
+8396 s (140 minutes) with the CMFB amplifiers extracted as well and the VGA
+and CMFB configurations added. The VGA extracted in the chain does not fit
+yet (The VGA extracted in the chain).
+
 Gain over the supply range
 --------------------------
 The gain at code 15 must stay within 34.5 to 37.5 dB at both supply ends of

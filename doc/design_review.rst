@@ -255,8 +255,8 @@ or says plainly that none is built yet.
        10 degrees (VGA loop 58.6 deg, stage-1 loop 64.7 deg at ff_cold).
        With the amplifier drawn and extracted the loops keep 61.3 and 56.1
        degrees at ff_cold (stability bench). The DAC equaliser's OTA mirror
-       went to 1 x 1 um, which gives 55.75 degrees at ss_cold, and
-       gain_step_settling came to 35.5 ns at ff_hot. trim_offset_code0 got
+       went to 1 x 1 um, which gives 55.7 degrees at ss_cold, and
+       gain_step_settling came to 35.0 ns at ff_hot (clean-clone CI run). trim_offset_code0 got
        no room: the attempts at the VGA mirror cost the bandwidth, and with
        the VGA drawn it misses (46.65 mV on its schematic, 49.50 mV
        extracted), so it is pending. With the VGA extracted in the chain its

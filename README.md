@@ -47,49 +47,49 @@ fixed-seed samples at ss_cold and ss_hot.
 
 <!-- results: written by scripts/datasheet.py -->
 
-From the sign-off run of .ci/run in a clean clone, 2026-12-25 at 22:25 UTC on 8 cores (SIGNOFF PASS on fixed_gain_stage, SIGNOFF OPEN on tulvga with only the pending gain_max_supply_ends missed).
+From the sign-off run of .ci/run in a clean clone, 2026-12-26 at 00:21 UTC on 8 cores (SIGNOFF PASS on fixed_gain_stage, vga_stage and cmfb_amp, SIGNOFF OPEN on tulvga with only the pending gain_max_supply_ends and trim_offset_code0 missed).
 
 | Row | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|---|---|---|
 | function_tt |  | 1 |  |  |  |  | at least 1 | extracted |
 | function |  | 1 | 1 | 1 | 1 | 1 | at least 1 | extracted |
-| gain_max | dB | 36.24 | 36.55 | 34.83 | 36.85 | 35.22 | at least 34.5 and at most 37.5 | extracted |
-| bandwidth | MHz | 72.09 | 85.23 | 69.33 | 73.18 | 59.87 | at least 50 | extracted |
-| bandwidth_stretch | MHz | 72.09 | 85.23 | 69.33 | 73.18 | 59.87 | at least 100 (stretch) | extracted |
-| thd | dBc | -45.40 | -49.25 | -44.89 | -45.31 | -41.95 | at most -40 | extracted |
-| noise | nV/rtHz | 15.16 | 16.01 | 16.01 | 14.35 | 14.35 | at most 18 | extracted |
-| power | mW | 3.65 | 3.01 | 3.19 | 4.15 | 4.30 | at most 4.5 | extracted |
-| dac_range | mV | 14.89 | 14.61 | 15.86 | 14.68 | 17.77 | at least 10 | extracted |
-| gain_max_supply_ends | dB | 36.67 | 37.40 | 34.83 | 36.85 | 34.01 | at least 34.5 and at most 37.5 | extracted |
-| thd_mismatch | dBc |  | -45.83 | -43.99 |  |  | at most -40 | extracted |
+| gain_max | dB | 36.21 | 36.51 | 34.78 | 36.82 | 35.16 | at least 34.5 and at most 37.5 | extracted |
+| bandwidth | MHz | 73.06 | 86.91 | 69.95 | 74.28 | 60.11 | at least 50 | extracted |
+| bandwidth_stretch | MHz | 73.06 | 86.91 | 69.95 | 74.28 | 60.11 | at least 100 (stretch) | extracted |
+| thd | dBc | -45.56 | -48.96 | -45.14 | -45.51 | -42.31 | at most -40 | extracted |
+| noise | nV/rtHz | 15.15 | 16.00 | 16.00 | 14.35 | 14.35 | at most 18 | extracted |
+| power | mW | 3.65 | 3.02 | 3.20 | 4.16 | 4.30 | at most 4.5 | extracted |
+| dac_range | mV | 14.98 | 14.71 | 15.91 | 14.79 | 16.92 | at least 10 | extracted |
+| gain_max_supply_ends | dB | 36.64 | 37.37 | 34.78 | 36.82 | 33.94 | at least 34.5 and at most 37.5 | extracted |
+| thd_mismatch | dBc |  | -44.08 | -42.76 |  |  | at most -40 | extracted |
 | cal_time | ns | 649.7 | 649.7 | 649.7 | 649.7 | 649.7 | at most 2000 | extracted |
-| offset_residual | uV |  | 331.1 | 327.3 |  |  | at most 1000 | extracted |
-| offset_residual_stretch | uV |  | 331.1 | 327.3 |  |  | at most 500 (stretch) | extracted |
-| cmfb_fixed_phase_margin | deg | 73.12 | 79.29 | 80.11 | 64.70 | 69.30 | at least 45 | extracted |
-| cmfb_vga_phase_margin | deg | 67.33 | 72.50 | 74.60 | 58.65 | 61.51 | at least 45 | extracted |
-| model_gain | dB | 0.00087 | 0.00057 | 0.00088 | 0.00078 | 0.0012 | at most 0.5 | model |
+| offset_residual | uV |  | 356.3 | 359.1 |  |  | at most 1000 | extracted |
+| offset_residual_stretch | uV |  | 356.3 | 359.1 |  |  | at most 500 (stretch) | extracted |
+| cmfb_fixed_phase_margin | deg | 70.17 | 75.37 | 77.80 | 61.26 | 67.22 | at least 45 | extracted |
+| cmfb_vga_phase_margin | deg | 65.42 | 70.40 | 73.21 | 56.12 | 59.53 | at least 45 | extracted |
+| model_gain | dB | 0.00081 | 0.00059 | 0.00089 | 0.00075 | 0.0012 | at most 0.5 | model |
 | logic_bench |  | 0 |  |  |  |  | at most 0 | model |
 | logic_reset |  | 0 |  |  |  |  | at most 0 | model |
 | flow_violations |  | 0 |  |  |  |  | at most 0 | extracted (routed) |
 | flow_setup_slack | ns | 19.17 |  |  |  |  | at least 0 | extracted (routed) |
 | flow_hold_slack | ns | 0.112 |  |  |  |  | at least 0 | extracted (routed) |
 | bias_pin_room (project) | V | 0.814 | 0.632 | 0.670 | 0.961 | 0.999 | at least 0.35 | extracted |
-| peaking (project) | dB | 0.00054 | 0.027 | 0.00026 | 0.00071 | 0.0012 | at most 1 | extracted |
-| trim_offset_code0 (project) | mV |  | 33.71 | 30.89 |  |  | at most 40 | extracted |
-| trim_offset_code7 (project) | mV |  | 20.21 | 16.33 |  |  | at most 40 | extracted |
-| trim_5mv_powerup (project) | uV | 135.0 | 82.68 | 24.79 | 53.13 | 83.78 | at most 1000 | extracted |
-| trim_5mv_regain (project) | uV | 134.5 | 82.24 | 25.28 | 53.04 | 84.35 | at most 1000 | extracted |
-| dac_equaliser_phase_margin (project) | deg | 51.46 | 45.97 | 58.40 | 46.82 | 69.05 | at least 45 | extracted |
-| gain_step_settling (project) | ns | 37.85 | 34.39 | 35.63 | 36.28 | 40.90 | at most 50 | extracted |
-| dac_mid_step (project) | mV |  | 24.24 | 22.22 |  |  | at least 0 | extracted |
+| peaking (project) | dB | 0.00049 | 0.045 | 0.00022 | 0.00067 | 0.0011 | at most 1 | extracted |
+| trim_offset_code0 (project) | mV |  | 46.65 | 24.62 |  |  | at most 40 | extracted |
+| trim_offset_code7 (project) | mV |  | 28.38 | 15.84 |  |  | at most 40 | extracted |
+| trim_5mv_powerup (project) | uV | 165.9 | 108.8 | 10.13 | 91.50 | 224.7 | at most 1000 | extracted |
+| trim_5mv_regain (project) | uV | 165.7 | 108.7 | 10.79 | 91.41 | 224.1 | at most 1000 | extracted |
+| dac_equaliser_phase_margin (project) | deg | 61.01 | 55.70 | 66.64 | 56.98 | 70.06 | at least 45 | extracted |
+| gain_step_settling (project) | ns | 33.87 | 31.39 | 31.93 | 33.06 | 35.04 | at most 50 | extracted |
+| dac_mid_step (project) | mV |  | 26.41 | 24.07 |  |  | at least 0 | extracted |
 | dac_bias_headroom (project) | V | 0.885 | 0.712 | 0.751 | 1.02 | 1.06 | at least 0.35 | extracted |
-| model_gain_code15 (project) | dB | 36.24 | 36.55 | 34.83 | 36.85 | 35.22 | at least 34.5 and at most 37.5 | model |
-| model_gain_code7 (project) | dB | 31.55 | 32.07 | 30.24 | 32.08 | 30.42 | at least 29 and at most 34 | model |
-| model_gain_code0 (project) | dB | 19.90 | 21.88 | 19.09 | 19.94 | 17.53 | at least 16.5 and at most 23 | model |
-| model_bandwidth (project) | MHz | 72.08 | 85.24 | 69.33 | 73.16 | 59.87 | at least 50 | model |
-| model_dac_step (project) | uV | 474.6 | 468.3 | 505.4 | 467.7 | 558.6 | at least 317 and at most 650 | model |
-| model_dac_dnl (project) | LSB | 0.044 | 0.077 | 0.059 | 0.032 | 0.025 | at most 0.5 | model |
-| comparator_kick_residue (project) | uV | 0.074 | 0.077 | 0.091 | 0.064 | 0.077 | at most 50 | model |
+| model_gain_code15 (project) | dB | 36.20 | 36.51 | 34.78 | 36.82 | 35.16 | at least 34.5 and at most 37.5 | model |
+| model_gain_code7 (project) | dB | 31.47 | 31.97 | 30.13 | 32.00 | 30.32 | at least 29 and at most 34 | model |
+| model_gain_code0 (project) | dB | 19.70 | 21.66 | 18.84 | 19.77 | 17.32 | at least 16.5 and at most 23 | model |
+| model_bandwidth (project) | MHz | 73.05 | 86.91 | 69.95 | 74.26 | 60.11 | at least 50 | model |
+| model_dac_step (project) | uV | 477.5 | 470.7 | 506.8 | 471.2 | 532.6 | at least 317 and at most 650 | model |
+| model_dac_dnl (project) | LSB | 0.044 | 0.076 | 0.059 | 0.032 | 0.025 | at most 0.5 | model |
+| comparator_kick_residue (project) | uV | 0.074 | 0.077 | 0.091 | 0.064 | 0.078 | at most 50 | model |
 
 <!-- end of results -->
 
@@ -196,5 +196,5 @@ doc/plots from the last `make signoff`.
 `.ci/run` runs the tests, `signoff run` on every configuration in signoff/,
 the own rule check, and prints signoff/pending, its own wall time and the CPU
 time (user and system) of everything it ran. The run of the results table
-took 1122 s of wall time and 7686 s (128 minutes) of CPU time on 8 cores,
-against the aim of 150 CPU-minutes. On 2 cores that is about 64 minutes.
+took 1252 s of wall time and 8396 s (140 minutes) of CPU time on 8 cores,
+against the aim of 150 CPU-minutes. On 2 cores that is about 70 minutes.
