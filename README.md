@@ -154,7 +154,10 @@ its DRC with the kit's deck, its LVS and its extraction (capacitance only),
 holds one row on the block alone and plants one layout fault that LVS must
 catch: stage1_bw (stage 1 into the VGA input), vga_bw (the VGA driven by
 the drawn stage 1 and loaded as in the chain) and cmfb_ugf (the amplifier's
-unity-gain frequency into the VGA's translator). `make rules` measures rule
+unity-gain frequency into the VGA's translator). In the run of the results
+table they give 282.1 MHz (at least 150, ss_hot), 56.4 MHz (at least 55,
+ff_hot) and 1.65 MHz (at least 0.8, ss_hot) at their worst corners, all
+extracted. `make rules` measures rule
 LU.b and the wide-metal spacing rules on every drawn block with the
 project's own script, as the specification asks. It also catches a case
 that the kit's deck passes: two 0.5 um Metal1 lines 0.20 um apart over a
