@@ -121,24 +121,6 @@ def strap(drawing, terminal, track_y):
                  terminal.x1 - 0.05, track_y + TRACK / 2 - 0.05)
 
 
-def capacitor(drawing, x, y, bottom_tab, top_tab=None):
-    """One MIM with its bottom plate brought to Metal4 at bottom_tab, and its
-    top plate, where top_tab is given, through TopVia1 and Metal5 to Metal4."""
-    w, l = CAPACITOR
-    drawing.pcell("cmim", {"w": um(w), "l": um(l)}, x, y)
-
-    drawing.box("metal5", bottom_tab, y - 4.4, bottom_tab + 4, y - 0.6)
-    drawing.cuts("via4", bottom_tab + 0.1, y - 4.3, bottom_tab + 3.9, y - 2.6)
-    drawing.box("metal4", bottom_tab, y - 4.4, bottom_tab + 4, y - 2.5)
-
-    if top_tab is not None:
-        drawing.box("topmetal1", top_tab, y - TAB_DEPTH, top_tab + 4, y + 2.0)
-        drawing.box("metal5", top_tab, y - TAB_DEPTH, top_tab + 4, y - 2.0)
-        drawing.cuts("topvia1", top_tab + 0.42, y - 4.78, top_tab + 3.58, y - 2.42)
-        drawing.box("metal4", top_tab, y - TAB_DEPTH, top_tab + 4, y - 2.0)
-        drawing.cuts("via4", top_tab + 0.1, y - 5.1, top_tab + 3.9, y - 2.1)
-
-
 def main():
     if load_library() is None:
         sys.exit("the SG13_dev PCell library did not load")
@@ -212,8 +194,8 @@ def main():
     vdd_column = (outer - COLUMN, outer)
     if top_tab + 5.0 > outer - 4.0:
         sys.exit("the top plate tab runs into the vdd tab; the row is too wide for the capacitors")
-    capacitor(drawing, low_x, cap_y, vss_column[0])
-    capacitor(drawing, high_x, cap_y, outer - 4.0, top_tab)
+    drawing.mim(w, l, low_x, cap_y, vss_column[0])
+    drawing.mim(w, l, high_x, cap_y, outer - 4.0, top_tab)
     drawing.box("topmetal1", low_x + w, cap_y + 10, high_x, cap_y + l - 10)
 
     # cz from the resistor's top to the top plate tab

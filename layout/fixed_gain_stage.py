@@ -262,21 +262,7 @@ def resistor_terminals(drawing, w, l, segments, nets, x, y):
 def capacitor_terminals(drawing, w, l, nets, x, y):
     """Bring both plates of the MIM down to Metal4 below it."""
     top_net, bottom_net = nets
-    drawing.pcell("cmim", {"w": um(w), "l": um(l)}, x, y)
-
-    # bottom plate
-    drawing.box("metal5", x + 4, y - 4.4, x + 8, y - 0.6)
-    drawing.cuts("via4", x + 4.1, y - 4.3, x + 7.9, y - 2.6)
-    drawing.box("metal4", x + 4, y - 4.4, x + 8, y - 2.5)
-
-    # top plate, through TopVia1 onto a Metal5 island; the tab runs into the
-    # plate's top metal, which the PCell draws well inside the MIM
-    drawing.box("topmetal1", x + w - 8, y - 5.2, x + w - 4, y + 2.0)
-    drawing.box("metal5", x + w - 8, y - 5.2, x + w - 4, y - 2.0)
-    drawing.cuts("topvia1", x + w - 7.58, y - 4.78, x + w - 4.42, y - 2.42)
-    drawing.box("metal4", x + w - 8, y - 5.2, x + w - 4, y - 2.0)
-    drawing.cuts("via4", x + w - 7.9, y - 5.1, x + w - 4.1, y - 2.1)
-
+    drawing.mim(w, l, x, y, x + 4, x + w - 8)
     terminals = [Terminal(x + 4, x + 8, y - 4.4, bottom_net, "down", "metal4"),
                  Terminal(x + w - 8, x + w - 4, y - 5.2, top_net, "down", "metal4")]
     return terminals, (x - 0.6, y - 5.2, x + w + 0.6, y + l + 0.6)

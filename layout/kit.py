@@ -92,6 +92,25 @@ class Drawing:
         for level in range(first, last):
             self.cuts(vias[level], x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05)
 
+    def mim(self, w, l, x, y, bottom_tab, top_tab=None):
+        """A cap_cmim with its bottom plate brought to Metal4 in a 4 um tab
+        below it at bottom_tab, and its top plate, where top_tab is given,
+        through TopVia1 and Metal5 to Metal4 at top_tab."""
+        self.pcell("cmim", {"w": um(w), "l": um(l)}, x, y)
+
+        self.box("metal5", bottom_tab, y - 4.4, bottom_tab + 4, y - 0.6)
+        self.cuts("via4", bottom_tab + 0.1, y - 4.3, bottom_tab + 3.9, y - 2.6)
+        self.box("metal4", bottom_tab, y - 4.4, bottom_tab + 4, y - 2.5)
+
+        # The top plate's tab runs into the plate's top metal, which the
+        # PCell draws well inside the MIM.
+        if top_tab is not None:
+            self.box("topmetal1", top_tab, y - 5.2, top_tab + 4, y + 2.0)
+            self.box("metal5", top_tab, y - 5.2, top_tab + 4, y - 2.0)
+            self.cuts("topvia1", top_tab + 0.42, y - 4.78, top_tab + 3.58, y - 2.42)
+            self.box("metal4", top_tab, y - 5.2, top_tab + 4, y - 2.0)
+            self.cuts("via4", top_tab + 0.1, y - 5.1, top_tab + 3.9, y - 2.1)
+
     def pin(self, net, x0, y0, x1, y1):
         """Label a port on Metal4."""
         self.box("metal4_pin", x0, y0, x1, y1)
