@@ -92,10 +92,11 @@ mirrors' r_o) and the low supply (stage 1's pair V_DS) lower it there. The
 case stands in signoff/pending; the attempts at it are in the design notes,
 section "Gain over the supply range".
 
-The drawn blocks' own benches ran at the same crossings. vga_stage_ac gives
-60.5 to 76.5 MHz against its 55 MHz row, with the VGA on its schematic here,
-because this configuration includes the chain's, and cmfb_amp_ac gives 1.92
-to 2.55 MHz against 0.8 MHz, with the amplifier extracted.
+The CMFB amplifier's own bench ran at the same crossings. cmfb_amp_ac gives
+1.92 to 2.55 MHz against its 0.8 MHz row, with the amplifier extracted. The
+VGA's own row, vga_bw, is the chain's bandwidth at code 15, which is the
+bandwidth column above (with the VGA on its schematic here, because this
+configuration includes the chain's).
 
 Supply at tt
 ------------

@@ -1046,9 +1046,11 @@ on the schematic too (45.2 to 56.3 MHz extracted), because stage 1 is not a
 simple pole: its degeneration zero sits near the VGA's output pole by
 design and lifts the chain above the VGA alone (56.7 MHz against 48.3 at
 ff_hot). The row vga_bw therefore holds the VGA driven by the drawn stage 1
-and loaded as in the chain to the chain's 55 MHz (vga_stage_ac bench, 56.7
-to 82.5 MHz over the corners, both stages extracted, the CMFB amplifiers,
-DAC and comparator on their schematics).
+and loaded as in the chain to the chain's 55 MHz (56.7 to 82.5 MHz over the
+corners, both stages extracted, the CMFB amplifiers, DAC and comparator on
+their schematics). A bench of its own first repeated the chain's drive and
+load; the VGA's configuration now runs the chain's ac bench itself, whose
+bandwidth is the same figure (56.37 MHz at ff_hot either way).
 
 The VGA extracted in the chain
 ------------------------------

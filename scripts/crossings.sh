@@ -17,7 +17,7 @@ run() {
 }
 
 for corner in ss_bcs_hot ff_wcs_cold ff_low_hot sf fs; do
-    run "$corner" ac stability dac power thd vga_stage_ac cmfb_amp_ac --corner "$corner"
+    run "$corner" ac stability dac power thd cmfb_amp_ac --corner "$corner"
 done
 run tt_supply ac stability thd --corner tt --at vdd=1.08,1.32
 run thd_codes thd --corner ss_cold --at gain_code=0,7
