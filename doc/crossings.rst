@@ -87,10 +87,11 @@ gain_max_supply_ends, which the crossings configuration runs at both supply
 ends of each crossing's process, resistors and temperature. The CMFB
 margins are the stage-1 loop's and the VGA loop's. The gain misses its 34.5
 dB floor at ff with 1.08 V and 85 C, and now also, by 0.01 dB, at ss with
-bcs resistors, 1.08 V and 85 C. Both the hot temperature (1/gm and the
-mirrors' r_o) and the low supply (stage 1's pair V_DS) lower it there. The
-case stands in signoff/pending; the attempts at it are in the design notes,
-section "Gain over the supply range".
+bcs resistors, 1.08 V and 85 C. It also misses at tt with 1.08 V and 85 C,
+a case that this run does not include. Both the hot temperature (1/gm and
+the mirrors' r_o) and the low supply (stage 1's pair V_DS) lower it there.
+The cases stand in signoff/pending, and the attempts at them are in the
+design notes, section "Gain over the supply range".
 
 The CMFB amplifier's own bench ran at the same crossings. cmfb_amp_ac gives
 1.92 to 2.55 MHz against its 0.8 MHz row, with the amplifier extracted. The

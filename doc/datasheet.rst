@@ -120,9 +120,9 @@ Operating conditions
      - 20 MHz
 
 The output common mode follows the supply on purpose. It keeps the VGA's
-mirror and cascode at the same V_SD at every supply, which makes the gain
-independent of vdd. The ADC that follows must accept 0.44 to 0.93 V at full
-swing.
+mirror and cascode at the same V_SD at every supply. The gain of both stages
+still falls at low supply (gain_max_supply_ends row). The ADC that follows
+must accept 0.44 to 0.93 V at full swing.
 
 Start-up and calibration
 ------------------------
@@ -150,9 +150,10 @@ within 0.1 mV after 1.28 us. The sequence then runs on its own:
 
 The search ends at most 650 ns after the release when rst_n is released just
 after a rising edge, which is the worst phase (cal_time row). The cal bench
-releases rst_n exactly 1.55 us after its supply ramp at every corner. One trim
-serves every gain code, because the DAC's unit current follows the VGA's
-transconductance (trim_offset rows). Asserting rst_n again starts a new trim.
+releases rst_n exactly 1.55 us after its supply ramp at every corner. The
+DAC's unit current follows the VGA's transconductance, so a trim at code 15
+also removes most of the offset at lower codes, though not all of it (see
+Gain change). Asserting rst_n again starts a new trim.
 
 During the search each decision kicks one VGA output (comparator kick in
 the second table below). Through the VGA's load and the ADC's 200 fF the
@@ -164,11 +165,12 @@ Gain change
 -----------
 
 The gain code can change at any time once done is high. The DAC's cells
-follow the code through switched groups, so the trim holds without a new
-search, and the output settles like the signal path. With trim code 47, a
-step from code 15 to 0 or back settles within 10 mV in at most 50 ns
-(gain_step_settling row). The output offset after one trim at code 15 is held
-at 40 mV or less at codes 0 and 7 (trim_offset rows).
+follow the code through switched groups, so the output settles like the
+signal path with no new search. With trim code 47, a step from code 15 to 0
+or back settles within 10 mV in at most 50 ns (gain_step_settling row). After
+one trim at code 15 the output offset at codes 0 and 7 can exceed 40 mV over
+mismatch, because the VGA's own output-side offset does not scale with the
+code (trim_offset rows).
 
 Electrical characteristics
 --------------------------

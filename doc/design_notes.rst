@@ -181,8 +181,8 @@ ff_cold.
 
 Gain spread over the corners, second round
 ------------------------------------------
-With the supply dependence gone, the chain spanned 32.50 dB (ff_hot) to
-36.06 dB (ss_cold). Moved one at a time, 85 C cost 1.30 dB and MOS ff
+With most of the supply dependence gone, the chain spanned 32.50 dB (ff_hot)
+to 36.06 dB (ss_cold). Moved one at a time, 85 C cost 1.30 dB and MOS ff
 1.24 dB. Operating points of the VGA at mos ss and mos ff showed its mirror
 r_o falling from 9.9k to 7.1k beside a 10.4k R_L, which alone moves R_eff by
 1.4 dB.

@@ -331,8 +331,9 @@ or says plainly that none is built yet.
      - With the CMFB change the samples are drawn afresh and the worst is
        33.7 mV. Two more attempts at the VGA mirror before it was drawn
        (design notes, "Output offset at code 0 after one trim") took the
-       bandwidth below its 58 MHz floor and did not go in, so the row
-       keeps 6.3 mV of room.
+       bandwidth below its 58 MHz floor and did not go in. Since the VGA's
+       drawn finger counts went into its schematic the row is missed, and
+       it stands in the pending list.
      - trim_offset_code0 over the 20 samples at ss_cold and ss_hot.
    * - V8
      - The plan asked for 62 MHz on the schematic while the chain gave

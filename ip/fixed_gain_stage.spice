@@ -59,9 +59,9 @@ xmcn outn cd vss vss sg13_lv_nmos w=16u l=2u ng=4
 
 * common-mode reference
 * A 1/35 replica of the mirror diode whose drain sits 120 mV above its gate.
-* The outputs then follow vdd and the diode's Vsg, so the mirror's V_SD, and
-* with it the gain, stays put over supply. The level also leaves the VGA's
-* tails their room at ss_cold.
+* The outputs then follow vdd and the diode's Vsg, so the mirror's V_SD stays
+* put over supply. The level also leaves the VGA's tails their room at
+* ss_cold.
 xrrr vdd ar vss rppd w=0.5u l=8u                         ; 35 x xrdp
 xmr cmref gr ar vdd sg13_lv_pmos w=4.8u l=0.3u ng=1
 xrgr cmref gr vss rppd w=0.5u l=22.8u                    ; 12k

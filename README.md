@@ -8,10 +8,9 @@ transimpedance (TC-TI) stages set the gain: a fixed stage of about 18 dB and
 a VGA stage whose binary-weighted degeneration array, set by g[3:0], gives
 about 2 to 18 dB. Each stage holds its output common mode with its own
 five-transistor CMFB amplifier, at a level that follows the supply so that the
-PMOS mirrors keep their V_SD and the gain does not move with vdd. A 6-bit
-current-steering DAC whose cells follow the gain code, a StrongARM comparator
-and a SystemVerilog successive-approximation search trim the offset after
-reset.
+PMOS mirrors keep their V_SD. A 6-bit current-steering DAC whose cells follow
+the gain code, a StrongARM comparator and a SystemVerilog
+successive-approximation search trim the offset after reset.
 
 Every analog block is hand-written SPICE on sg13_lv devices, rppd resistors and
 cap_cmim capacitors. Both gain stages and the CMFB amplifier are drawn by
@@ -121,7 +120,7 @@ chain.
 The pins, their levels and the start-up sequence are in the datasheet. In
 short: the chip supplies three 10 uA bias currents from PMOS sources on vdd,
 vcm at 0.7 V and the 20 MHz clock, and the output common mode sits 0.52 V
-below vdd so that the gain does not move with the supply. During the search
+below vdd so that the VGA's mirrors keep their V_SD. During the search
 the logic drives the gain pins to code 15, and it passes the user's code on
 once done is high. Supply, bias and vcm must be valid when rst_n is released,
 and rst_n must stay low for at least 1.55 us after the supply is valid,
@@ -132,8 +131,9 @@ not move with the code: its cells' groups are switched in their drains, and
 an off group sinks from both outputs alike. With trim code 47, a step from
 code 15 to 0 settles within 10 mV in 9 to 12 ns and a step from 0 to 15 in 35
 to 44 ns over the corners (gain_step bench, project row at most 50 ns). An
-AGC loop that steps the gain sees the output valid again within 50 ns, with
-no new trim.
+AGC loop that steps the gain sees the output settled again within 50 ns. The
+offset that the trim leaves at lower codes is larger than at code 15
+(datasheet, Gain change).
 
 ## Layout
 
