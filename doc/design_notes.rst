@@ -1110,7 +1110,8 @@ a longer environment, with address randomisation off, and once through
 Every rerun gave 46.65 mV with 7121 transient points, where the CI run had
 7131. The trim code (33), the search time and the offset before the trim
 agree exactly, and the offsets at codes 7 and 15 agree within 0.03 uV, so
-the runs part only after the search, and only the code-0 window moved. The
-cause is not found, and the case is listed in signoff/pending
+the runs part only after the search, and only the code-0 window moved. A
+second clean-clone CI run, at 11:38 UTC, gave 46.65 mV again. The cause is
+not found, and the case is listed in signoff/pending
 (cal_code0_repeat). Comparing the two runs' waveforms after done, and the
 comparator's state there, is the next step.
