@@ -1099,19 +1099,19 @@ is signed off extracted in its own configuration, where vga_bw gives 56.4 to
 
 Code-0 offset that did not repeat
 ---------------------------------
-The clean-clone CI run of 2026-12-26 at 10:00 UTC gave 41.80 mV of
+The clean-clone CI run started on 2026-12-26 at 09:59 UTC gave 41.80 mV of
 trim_offset_code0 at ss_cold sample 5, where the sign-off run in the README
 had given 46.65 mV for the same sample. That run's run.sp, with its
 cells.spice and the same logic library, was then run 17 times: with the
 kit's .spiceinit at the default, one and eight threads, eight runs at once
-on eight cores, with signoff's .spiceinit in the CI run's own folder, with
-a longer environment, with address randomisation off, and once through
-``signoff sim signoff/tulvga.toml cal --corner ss_cold --samples 20``.
-Every rerun gave 46.65 mV with 7121 transient points, where the CI run had
-7131. The trim code (33), the search time and the offset before the trim
-agree exactly, and the offsets at codes 7 and 15 agree within 0.03 uV, so
-the runs part only after the search, and only the code-0 window moved. A
-second clean-clone CI run, at 11:38 UTC, gave 46.65 mV again. The cause is
-not found, and the case is listed in signoff/pending
-(cal_code0_repeat). Comparing the two runs' waveforms after done, and the
-comparator's state there, is the next step.
+on eight cores, with signoff's .spiceinit in the CI run's own folder, with a
+longer environment, with address randomisation off, and once through
+``signoff sim signoff/tulvga.toml cal --corner ss_cold --samples 20``. Every
+rerun gave 46.65 mV with 7121 transient points, where the CI run had 7131.
+The trim code (33), the search time and the offset before the trim agree
+exactly, and the offsets at codes 7 and 15 agree within 0.03 uV, so the runs
+part only after the search, and only the code-0 window moved. A second
+clean-clone CI run, started at 10:55 UTC, gave 46.65 mV again. The cause is
+not found, and the case is listed in signoff/pending (cal_code0_repeat).
+Comparing the two runs' waveforms after done, and the comparator's state
+there, is the next step.
